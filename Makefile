@@ -1,0 +1,43 @@
+# alta-sar build targets
+
+PYTHON ?= python3
+GMID := build/gmid
+CONFIG := signoff/sar_adc.toml
+
+.PHONY: all setup gmid cdac preamp-sizing test converter-tt clean
+
+all: gmid cdac cosim synth
+
+include rtl/logic.mk
+
+# Python packages
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy
+
+# gm/ID sweeps and tables
+gmid: $(GMID)/sg13_lv_nmos_tables.txt
+
+$(GMID)/sg13_lv_nmos_tables.txt: scripts/gmid_sweep.py altasar/gmid.py
+	$(PYTHON) scripts/gmid_sweep.py --out $(GMID)
+
+preamp-sizing: gmid
+	$(PYTHON) scripts/size_preamp.py --sweep $(GMID)/sg13_lv_nmos.txt
+
+# Capacitor DAC netlist
+# The committed netlist must equal the generator's output.
+cdac:
+	@mkdir -p build
+	$(PYTHON) scripts/gen_cdac.py build/cdac.spice
+	cmp build/cdac.spice spice/cdac.spice
+
+# Unit tests, then the sign-off run
+test: all
+	$(PYTHON) -m pytest -v
+	signoff run $(CONFIG)
+
+# Whole converter at the typical corner, with its codes
+converter-tt: all
+	signoff sim $(CONFIG) converter --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,186 @@
+"""Whole-converter decks."""
+
+import os
+from pathlib import Path
+
+from altasar import codes, ngspice
+
+ROOT = Path(__file__).resolve().parents[1]
+PERIOD_NS = 125.0
+FIRST_EDGE_NS = 100.0
+RESET_RELEASE_NS = 300.0
+# Rising edge that ends the first conversion: reset is synchronised by two
+# edges, then each conversion takes 16 cycles.
+FIRST_VALID_NS = FIRST_EDGE_NS + 3 * PERIOD_NS + 16 * PERIOD_NS
+CONVERSION_NS = 16 * PERIOD_NS
+INPUT_CM = 0.5
+
+CONTROLS = (["sample_top", "sample_bot", "ref_en"] + [f"dac_p{bit}" for bit in range(9, -1, -1)]
+            + [f"dac_n{bit}" for bit in range(9, -1, -1)] + ["latch_clk"])
+DATA = [f"data{bit}" for bit in range(9, -1, -1)]
+TRIMS = ["trim4", "trim3", "trim2", "trim1", "trim0", "trim_search"]
+
+
+def corner():
+    """Supply and references of the corner that signoff runs."""
+    try:
+        return {name: float(os.environ[f"SIGNOFF_{name.upper()}"]) for name in ("vdd", "vref", "vcm")}
+    except (KeyError, ValueError) as error:
+        raise RuntimeError(f"corner setting missing or garbled: {error}") from None
+
+
+def valid_time_ns(conversion):
+    """Time at which the code of a conversion (0 first) is read, mid-way through valid."""
+    return FIRST_VALID_NS + conversion * CONVERSION_NS + PERIOD_NS / 2
+
+
+def input_pwl(differences):
+    """PWL points for vinp and vinn, one level a conversion.
+
+    Each level is set 275 ns before its conversion starts sampling, while
+    the previous conversion's bottom plates are open."""
+    positive, negative = [], []
+    for index, difference in enumerate(differences):
+        start = FIRST_EDGE_NS + 3 * PERIOD_NS + index * CONVERSION_NS - 275.0
+        for text, level in ((positive, INPUT_CM + difference / 2), (negative, INPUT_CM - difference / 2)):
+            if text:
+                text.append(f"{start:g}n {text[-1].split()[-1]}")
+            text.append(f"{start + 1:g}n {level:.6f}")
+    return "0 " + positive[0].split()[1] + " " + " ".join(positive), "0 " + negative[0].split()[1] + " " + " ".join(negative)
+
+
+def trim_levels(code, search, vdd):
+    """Levels of trim4 to trim0 and trim_search for a 5-bit code."""
+    if not 0 <= code < 32:
+        raise ValueError(f"trim code {code} is outside 0 to 31")
+    bits = [(code >> shift) & 1 for shift in (4, 3, 2, 1, 0)] + [int(bool(search))]
+    return [vdd * bit for bit in bits]
+
+
+def first_decision_ns():
+    """Just before the falling edge that registers the first decision."""
+    return FIRST_EDGE_NS + 3 * PERIOD_NS + 6 * PERIOD_NS + PERIOD_NS / 2 - 2.0
+
+
+def deck(title, includes, differences, trim_code, trim_search, stop_ns, logic="rtl", extra=""):
+    """A deck of the whole converter with its logic, inputs and trim."""
+    levels = corner()
+    vdd = levels["vdd"]
+    positive, negative = input_pwl(differences)
+    lines = [
+        title,
+        includes,
+        f".include {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+        f".include {ROOT}/spice/comparator.spice",
+        f".include {ROOT}/spice/sar_adc.spice",
+        "",
+        "* supplies",
+        "* The bench's own cells run from vdd_bench, so vdd and vref carry the IP alone.",
+        f"vdd vdd 0 {vdd}",
+        f"vdd_bench vdd_bench 0 {vdd}",
+        f"vref_src vref_s 0 {levels['vref']}",
+        "rref vref_s vref 100",
+        f"vcm_src vcm_s 0 {levels['vcm']}",
+        "rcm vcm_s vcm 100",
+        "",
+        "* inputs through 1 kohm",
+        f"vinp_src vinp_s 0 pwl({positive})",
+        f"vinn_src vinn_s 0 pwl({negative})",
+        "rinp vinp_s vinp 1k",
+        "rinn vinn_s vinn 1k",
+        "",
+        "* clock and reset through 100 ohm into input buffers",
+        f"vclk_src clk_s 0 pulse(0 {vdd} {FIRST_EDGE_NS:g}n 1n 1n {PERIOD_NS / 2 - 1:g}n {PERIOD_NS:g}n)",
+        "rclk clk_s clk_pad 100",
+        "xclk_buf clk clk_pad vdd_bench 0 sg13g2_buf_4",
+        "* estimated wire loads, pad routes and the clock net into the logic",
+        "xclk_pad_wire clk_pad 0 cap_cmim w=3.5u l=3.5u",
+        "xrst_pad_wire rst_pad 0 cap_cmim w=3.5u l=3.5u",
+        "xclk_wire clk 0 cap_cmim w=5u l=5u",
+        f"vrst_src rst_s 0 pwl(0 0 {RESET_RELEASE_NS:g}n 0 {RESET_RELEASE_NS + 1:g}n {vdd})",
+        "rrst rst_s rst_pad 100",
+        "xrst_buf rst_n rst_pad vdd_bench 0 sg13g2_buf_1",
+        "",
+        "* static trim from the host's register",
+    ]
+    for name, level in zip(TRIMS, trim_levels(trim_code, trim_search, vdd)):
+        lines += [f"v{name}_src {name}_s 0 {level:g}", f"x{name}_buf {name} {name}_s vdd_bench 0 sg13g2_buf_1"]
+    lines += ["", "* analog core"]
+    dacs = " ".join(name.replace("dac_", "d") for name in CONTROLS[3:23])
+    lines += [f"xadc vdd 0 vinp vinn vref vcm sample_top sample_bot ref_en latch_clk {dacs} {' '.join(TRIMS)} cmp sar_adc"]
+    lines += ["", *(_rtl(vdd) if logic == "rtl" else _gates()), ""]
+    lines += [
+        extra,
+        f".tran 1n {stop_ns:g}n",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def _rtl(vdd):
+    """The SAR RTL in Icarus through d_cosim, with kit buffers on every analog control."""
+    digital = " ".join(f"{name}_d" for name in CONTROLS + DATA + ["valid"])
+    controls = " ".join(f"{name}_d" for name in CONTROLS)
+    lines = [
+        "* SAR logic RTL through d_cosim",
+        "* ngspice lowers the case of sim_args, so the run folder holds a link to the .vvp.",
+        '.model sar_rtl d_cosim simulation="ivlng" sim_args=["sar_logic.vvp"]',
+        f".model to_digital adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g}",
+        f".model to_analog dac_bridge out_low=0 out_high={vdd:g}",
+        "xcmp_buf cmp_in cmp vdd_bench 0 sg13g2_buf_1",
+        "ainputs [clk rst_n cmp_in] [clk_d rst_n_d cmp_d] to_digital",
+        f"alogic [clk_d rst_n_d cmp_d] [{digital}] sar_rtl",
+        f"acontrols [{controls}] [{' '.join(f'{name}_a' for name in CONTROLS)}] to_analog",
+        f"adata [{' '.join(f'{name}_d' for name in DATA + ['valid'])}] [{' '.join(DATA + ['valid'])}] to_analog",
+        "* output cells of the logic",
+    ]
+    for name in CONTROLS:
+        pin = name.replace("dac_", "d")
+        lines.append(f"x{name}_out {pin} {name}_a vdd_bench 0 sg13g2_buf_2")
+    return lines
+
+
+def _gates():
+    """The SAR logic as its sg13g2 gate netlist in transistors, on the IP's supply."""
+    pins = " ".join(name.replace("dac_", "d") for name in CONTROLS)
+    return [
+        "* SAR logic as sg13g2 gates",
+        f".include {ROOT}/build/rtl/sar_logic_gates.spice",
+        f"xlogic clk rst_n cmp {pins} {' '.join(DATA)} valid vdd 0 sar_logic_gates",
+    ]
+
+
+def link_logic(folder):
+    """Link the compiled logic into a run folder under a lower-case name."""
+    compiled = ROOT / "build" / "rtl" / "sar_logic.vvp"
+    if not compiled.is_file():
+        raise RuntimeError(f"{compiled} is missing; run make cosim")
+    link = Path(folder) / "sar_logic.vvp"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(compiled)
+
+
+def code_measures(conversions):
+    """Measures that read every data bit of each conversion."""
+    lines = []
+    for conversion in range(conversions):
+        at = valid_time_ns(conversion)
+        lines += [f".meas tran code{conversion}_{name} find v({name}) at={at:g}n" for name in DATA]
+        lines.append(f".meas tran valid{conversion} find v(valid) at={at:g}n")
+    return "\n".join(lines)
+
+
+def read_codes(values, conversions, vdd):
+    """Codes of each conversion from the measured bit levels, checking valid."""
+    found = []
+    for conversion in range(conversions):
+        try:
+            valid = values[f"valid{conversion}"]
+            levels = [values[f"code{conversion}_{name}"] for name in DATA]
+        except KeyError as error:
+            raise RuntimeError(f"conversion {conversion} was not measured: {error}") from None
+        if valid < vdd / 2:
+            raise RuntimeError(f"valid is low where conversion {conversion} should be read")
+        found.append(codes.from_bits(levels, vdd / 2))
+    return found

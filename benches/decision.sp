@@ -1,0 +1,40 @@
+Comparator decision time at 1 mV overdrive
+
+.include ../spice/comparator.spice
+
+* supplies and references through 100 ohm
+vdd vdd 0 {vdd}
+vref_src vref_s 0 {vref}
+rref vref_s vref 100
+
+* latch clock, 8 MHz, through 100 ohm
+vclk_src clk_s 0 pulse(0 {vdd} 20n 1n 1n 61.5n 125n)
+rclk clk_s clk 100
+
+* inputs through 1 kohm, -1 mV for the first decision, then +1 mV
+* The input moves 62 ns before the second clock edge, the time the
+* converter leaves the DAC and preamp to settle.
+vinp_src inp_s 0 pwl(0 {vcm-0.5m} 83n {vcm-0.5m} 84n {vcm+0.5m})
+vinn_src inn_s 0 pwl(0 {vcm+0.5m} 83n {vcm+0.5m} 84n {vcm-0.5m})
+rinp inp_s inp 1k
+rinn inn_s inn 1k
+
+* trim at zero, through 1 kohm
+vtrim_src trim_s 0 0
+rtrim trim_s trim_lo 1k
+
+* comparator core and bias
+xbias vdd 0 vbn bias
+xcomp vdd 0 inp inn clk vbn vref trim_lo trim_lo trim_lo trim_lo trim_lo trim_lo outp outn comparator
+
+* outputs into register inputs
+xregp qp qp_n 0 outp vdd vdd 0 sg13g2_dfrbp_1
+xregn qn qn_n 0 outn vdd vdd 0 sg13g2_dfrbp_1
+
+.tran 20p 170n
+
+* first decision low, second high
+.meas tran first_decision_v find v(outp) at=135n
+.meas tran decision_s trig v(clk) val={vdd/2} rise=2 targ v(outp) val={vdd/2} rise=1 td=135n
+.meas tran decision_ns param='decision_s*1e9'
+.end
