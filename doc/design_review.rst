@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed from the specification and the plan alone, by
-working concrete cases through it, before design began. A second reading
-of the plan added cases S1 to S4. Each row gives the failing case, its
+Findings R1 to R6 come from the design review of the plan, which worked
+concrete cases through the specification and the plan before design
+began. A second reading of the plan added cases S1 to S4. Each row gives the failing case, its
 severity, the fix and the run that covers it. Where the covering run
 belongs to later work, the row says so.
 

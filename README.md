@@ -30,7 +30,7 @@ The figures below come from the schematic, from one whole run of `signoff run si
 | dc_sweep_typical | at most 1 LSB | 0 LSB | tt |
 | dc_sweep | at most 1.5 LSB | 0 LSB | every corner |
 | bias_startup | at most 10 us | 1.03 us | ff_hot |
-| power | at most 200 uW | not measured (see below) | tt |
+| power | at most 200 uW | 45.8 uW | tt, `signoff sim ... power --corner tt` after the whole run |
 | top_plate_hold (own row) | at most 0.25 LSB | 0.121 LSB | ff_hot at 1.08 and 1.32 V |
 | top_switch_stress (own row) | at most 1.45 V | 1.41 V | ff_hot |
 | preamp_gain (own row) | 3.5 to 4.5 | 3.92 to 4.06 | `signoff sim ... preamp` at each corner |
@@ -40,7 +40,7 @@ The figures below come from the schematic, from one whole run of `signoff run si
 
 The trim bench also prints the trim DAC's step and range for every sample. Over the 30 samples the step was 0.67 to 0.79 mV, the range at least 9.96 mV and the untrimmed offset had a sigma of 1.9 to 2.3 mV a corner.
 
-The power row is not measured. Each conversion of the power bench runs in a gate-level deck of its own, and in the whole run the deck at code 512 stopped on 'timestep too small' at a clock edge. The other two, at codes 300 and 700, drew 32.6 uA from vdd and 6.75 uA from vref, which is 45.9 uW at 1.2 V. `doc/notes/converter-run-time.md` describes the failure.
+The power row comes from a later run than the others. In the whole run one of the three gate-level decks stopped on 'timestep too small' at a clock edge, with a 10 ns maximum time step. With the 1 ns step that every deck now uses, `signoff sim signoff/sar_adc.toml power --corner tt` converted all three inputs correctly and measured 39.0 uW from vdd and 6.77 uW from vref, 45.8 uW in all. `doc/notes/converter-run-time.md` describes the failure.
 
 Rows that are not met, and every part of the specification that is not built yet, stand in `signoff/pending`, which CI prints.
 
@@ -100,8 +100,8 @@ The plan sets CPU-time targets, and every one is missed. The times below were me
 
 | Run | Target | Measured |
 |---|---|---|
-| converter, one corner | 10 min on one core | 21 to 23 min wall in the whole run; 11.2 min wall and 31 CPU minutes alone at tt (`signoff sim ... converter --corner tt`) |
-| power, three conversions | 5 min | three decks of 12 min side by side, 36 CPU minutes, and one deck stops (`signoff sim ... power --corner tt`) |
+| converter, one corner | 10 min on one core | 21 to 23 min wall in the whole run; 11.2 min wall and 31 CPU minutes alone at tt, 13.7 min wall beside the power bench (`signoff sim ... converter --corner tt`) |
+| power, three conversions | 5 min | three decks of 15 min side by side, about 45 CPU minutes (`signoff sim ... power --corner tt`, run beside the converter bench) |
 | trim, one sample | 1 min | 83 to 113 s |
 | whole `signoff run` on 8 cores | 30 min | 31.6 min wall, 200 CPU minutes |
 

@@ -10,4 +10,4 @@ The first speed-up set xtrtol=7 and reltol=1e-3. It was dropped, because at ff_h
 
 With trtol at its default of 7, decks of every kind stopped now and then on 'timestep too small', each time at a clock or input edge and at a different node (vref, clk, inp, the preamp output). Any small change to the deck, such as one more option or a different seed, let the same deck finish, so the cause is numerical. Over the mismatch seeds of one trim bisection deck at ss_cold, 2 of 40 stopped with trtol 7, none of 60 with trtol 1 and none of 40 with trtol 3. The configuration now sets trtol=1 for every deck. The IP also gained its estimated wire loads on vref and vcm, and the converter benches on the clock and reset pads and the clock net, which the first decks left out.
 
-A maximum step of 10 ns cut a sweep deck's time by a sixth, but with it the gate-level power decks stopped at node vref with trtol 1 as well, four times in four runs, once after 33 minutes at 6.0 of 6.5 us. Every stop came on a clock edge. In the one that was traced with its waveforms, the step before the edge was 7 ns long and nothing in the circuit was moving. The same deck finished with trap integration, with a 2 ns maximum step, or with ideal resistors in the trim divider, so this too is numerical. The decks went back to the default 1 ns maximum step. The power bench also runs each of its three conversions in a deck of its own, side by side, which cut its wall time from over half an hour to about 12 minutes.
+A maximum step of 10 ns cut a sweep deck's time by a sixth, but with it the gate-level power decks stopped at node vref with trtol 1 as well, four times in four runs, once after 33 minutes at 6.0 of 6.5 us. Every stop came on a clock edge. In the one that was traced with its waveforms, the step before the edge was 7 ns long and nothing in the circuit was moving. The same deck finished with trap integration, with a 2 ns maximum step, or with ideal resistors in the trim divider, so this too is numerical. The decks went back to the default 1 ns maximum step, and with it `signoff sim signoff/sar_adc.toml power --corner tt` finished all three decks (codes 300, 700 and 512, each read correctly) and measured 45.8 uW. The power bench also runs each of its three conversions in a deck of its own, side by side, which cut its wall time from over half an hour to about 15 minutes.
