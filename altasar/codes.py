@@ -47,6 +47,17 @@ def worst_error(codes, inputs):
     return max(abs(code - ideal_code(difference)) for code, difference in zip(codes, inputs))
 
 
+def exchanged_power(volts, current):
+    """Power that a bench source exchanges with the IP, whichever way it flows.
+
+    The common-mode source both delivers charge to the top plates and takes
+    it back, and a buffer in its place dissipates either way, so the
+    magnitude counts."""
+    if not (math.isfinite(volts) and math.isfinite(current)):
+        raise ValueError(f"source {volts!r} V, {current!r} A is not a number")
+    return abs(volts * current)
+
+
 def supply_power(supplies):
     """Power drawn from supplies given as (volts, mean source current) pairs.
 

@@ -24,8 +24,8 @@ vtrim_src trim_s 0 0
 rtrim trim_s trim_lo 1k
 
 * comparator core and bias
-xbias vdd 0 vbn bias
-xcomp vdd 0 inp inn clk vbn vref trim_lo trim_lo trim_lo trim_lo trim_lo trim_lo outp outn comparator
+xbias vdd 0 vbn vbt bias
+xcomp vdd 0 inp inn clk vbt vref trim_lo trim_lo trim_lo trim_lo trim_lo trim_lo outp outn comparator
 
 * outputs into register inputs
 xregp qp qp_n 0 outp vdd vdd 0 sg13g2_dfrbp_1

@@ -24,8 +24,8 @@ rinn inn_s inn 1k noisy=0
 
 * trim at zero
 vtrim_lo trim_lo 0 0
-xbias vdd 0 vbn bias
-xcomp vdd 0 inp inn clk vbn vref trim_lo trim_lo trim_lo trim_lo trim_lo trim_lo outp outn comparator
+xbias vdd 0 vbn vbt bias
+xcomp vdd 0 inp inn clk vbt vref trim_lo trim_lo trim_lo trim_lo trim_lo trim_lo outp outn comparator
 
 * latch outputs into logic inputs
 xloadp qp outp vdd 0 sg13g2_inv_1

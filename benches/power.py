@@ -30,6 +30,7 @@ def main():
     measures = "\n".join([
         f".meas tran vdd_current avg i(vdd) from={start:g}n to={stop:g}n",
         f".meas tran vref_current avg i(vref_src) from={start:g}n to={stop:g}n",
+        f".meas tran vcm_current avg i(vcm_src) from={start:g}n to={stop:g}n",
         adcbench.code_measures(1),
     ])
 
@@ -46,15 +47,19 @@ def main():
         runs = list(pool.map(convert, range(len(TARGETS))))
 
     # Report codes and power
-    supply, reference = 0.0, 0.0
+    supply, reference, common_mode = 0.0, 0.0, 0.0
     for target, values in zip(TARGETS, runs):
         found = adcbench.read_codes(values, 1, vdd)[0]
         print(f"input {codes.code_centre(target) * 1e3:+9.3f} mV: ideal {target:4d}, code {found:4d}")
         supply += codes.supply_power([(vdd, values["vdd_current"])]) / len(TARGETS)
         reference += codes.supply_power([(levels["vref"], values["vref_current"])]) / len(TARGETS)
+        common_mode += codes.exchanged_power(levels["vcm"], values["vcm_current"]) / len(TARGETS)
     print(f"supply_uw = {supply * 1e6:.3f}")
     print(f"reference_uw = {reference * 1e6:.3f}")
     print(f"power_uw = {(supply + reference) * 1e6:.3f}")
+    # The specification's power is supply and reference; the top-plate
+    # common mode also comes from the bench, so its share is printed beside.
+    print(f"vcm_uw = {common_mode * 1e6:.3f}")
 
 
 if __name__ == "__main__":

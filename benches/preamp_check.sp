@@ -1,13 +1,20 @@
 Preamp gain, bandwidth and headroom
 
-* bias and preamp
-xbias vdd 0 vbn bias
-xpre vdd 0 inp inn outp outn vbn preamp
+.include ../spice/comparator.spice
 
-* latch as the load
-xlatch vdd 0 outp outn clk decp decn latch
+* bias and the comparator core
+* The preamp is loaded as in the product: the trim DAC's switches and
+* dummies, the estimated wire and the latch all sit on its outputs.
+xbias vdd 0 vbn vbt bias
+xcmp vdd 0 inp inn clk vbt vref trim_lo trim_lo trim_lo trim_lo trim_lo trim_lo decp decn comparator
 vclk clksrc 0 0
 rclk clksrc clk 100
+
+* reference for the trim DAC's replica, trim code 0 from the host's register
+vref_src vref_s 0 {vref}
+rref vref_s vref 100
+vtrim_src trim_s 0 0
+rtrim trim_s trim_lo 1k
 
 * inputs at vcm through 1 kohm
 vcm cm 0 {vcm}
@@ -22,17 +29,17 @@ vsup vdd 0 {vdd}
 * start every operating point from a decided latch
 * With clk high and a small input, the solver otherwise lands on the
 * latch's metastable point at ss_cold.
-.nodeset v(xlatch.on)={vdd} v(xlatch.op)=0
+.nodeset v(xcmp.xlatch.on)={vdd} v(xcmp.xlatch.op)=0
 
 .control
-save all @n.xpre.xmt1.nsg13_lv_nmos[vdss] @n.xpre.xmt1.nsg13_lv_nmos[ids]
+save all @n.xcmp.xpreamp.xmt1.nsg13_lv_nmos[vdss] @n.xcmp.xpreamp.xmt1.nsg13_lv_nmos[ids]
 
 * operating point, latch in reset
 op
-let out_cm_v = (v(outp) + v(outn))/2
-let tail_ua = 8e6*@n.xpre.xmt1.nsg13_lv_nmos[ids]
-let tail_v = v(xpre.tail)
-let headroom_v = v(xpre.tail) - @n.xpre.xmt1.nsg13_lv_nmos[vdss]
+let out_cm_v = (v(xcmp.amp_p) + v(xcmp.amp_n))/2
+let tail_ua = 16e6*@n.xcmp.xpreamp.xmt1.nsg13_lv_nmos[ids]
+let tail_v = v(xcmp.xpreamp.tail)
+let headroom_v = v(xcmp.xpreamp.tail) - @n.xcmp.xpreamp.xmt1.nsg13_lv_nmos[vdss]
 print out_cm_v tail_ua tail_v headroom_v
 let supply = v(vdd)
 set supply = $&supply
@@ -41,19 +48,19 @@ set supply = $&supply
 alter vdp dc = 1m
 alter vdn dc = -1m
 op
-let high = v(outp) - v(outn)
+let high = v(xcmp.amp_p) - v(xcmp.amp_n)
 set high = $&high
 alter vdp dc = -1m
 alter vdn dc = 1m
 op
-let gain_dc = ($high - (v(outp) - v(outn)))/4m
+let gain_dc = ($high - (v(xcmp.amp_p) - v(xcmp.amp_n)))/4m
 print gain_dc
 alter vdp dc = 0
 alter vdn dc = 0
 
 * bandwidth with the latch in reset
 ac dec 50 100k 1g
-let diff = vm(outp, outn)
+let diff = vm(xcmp.amp_p, xcmp.amp_n)
 meas ac gain find diff at=100k
 let corner = gain/sqrt(2)
 meas ac bw when diff=corner fall=1
@@ -66,10 +73,10 @@ alter vclk dc = $supply
 alter vdp dc = 1m
 alter vdn dc = -1m
 op
-let latch_split_v = abs(v(xlatch.on) - v(xlatch.op))
+let latch_split_v = abs(v(xcmp.xlatch.on) - v(xcmp.xlatch.op))
 print latch_split_v
 ac dec 50 100k 1g
-let diff = vm(outp, outn)
+let diff = vm(xcmp.amp_p, xcmp.amp_n)
 meas ac gain_eval find diff at=100k
 let corner = gain_eval/sqrt(2)
 meas ac bw_eval when diff=corner fall=1

@@ -4,9 +4,9 @@ Bias start-up from a supply ramp
 vsup vdd 0 pwl(0 0 1u {vdd})
 
 * bias loaded by the preamp
-xbias vdd 0 vbn bias
+xbias vdd 0 vbn vbt bias
 vtail vdd vddpre 0
-xpre vddpre 0 inp inn outp outn vbn preamp
+xpre vddpre 0 inp inn outp outn vbt preamp
 
 * inputs at vcm through 100 ohm
 vcm cm 0 {vcm}

@@ -82,8 +82,8 @@ class Bench:
         for index, pin in enumerate(PINS):
             lines += [f"v{pin}_src {pin}_s 0 {pwl([levels[index] for levels in codes], self.vdd, 0.0)}", f"r{pin} {pin}_s {pin} 1k"]
         lines += [
-            "xbias vdd 0 vbn bias",
-            "xcomp vdd 0 inp inn clk vbn vref " + " ".join(PINS) + " outp outn comparator",
+            "xbias vdd 0 vbn vbt bias",
+            "xcomp vdd 0 inp inn clk vbt vref " + " ".join(PINS) + " outp outn comparator",
             "xloadp qp outp vdd 0 sg13g2_inv_1",
             "xloadn qn outn vdd 0 sg13g2_inv_1",
             ".save v(outp) v(xcomp.amp_p) v(xcomp.amp_n)",

@@ -1,12 +1,12 @@
 # SAR logic targets
 
-PDK_ROOT ?= /opt/pdk
 LOGIC_BUILD := build/rtl
 LOGIC_RTL := rtl/sar_logic.sv
 LOGIC_BENCH := tests/logic/tb_sar_logic.sv
-LOGIC_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-LOGIC_CELL_MODELS := $(LOGIC_CELLS)/verilog/sg13g2_udp.v $(LOGIC_CELLS)/verilog/sg13g2_stdcell.v
-LOGIC_CELL_SPICE := $(LOGIC_CELLS)/spice/sg13g2_stdcell.spice
+# The kit's cells, under $(PDK_ROOT); a recipe that needs them stops if it is not set.
+LOGIC_CELLS = $(or $(PDK_ROOT),$(error PDK_ROOT is not set: it names the folder that holds ihp-sg13g2))/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LOGIC_CELL_MODELS = $(LOGIC_CELLS)/verilog/sg13g2_udp.v $(LOGIC_CELLS)/verilog/sg13g2_stdcell.v
+LOGIC_CELL_SPICE = $(LOGIC_CELLS)/spice/sg13g2_stdcell.spice
 
 .PHONY: logic-test logic-gates-test cosim cosim-smoke synth
 

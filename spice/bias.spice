@@ -4,8 +4,10 @@
 * (0.6 uA at ss_cold, 1.6 uA at ff_hot). Mirror only whole units of this
 * size, because a wider device at the same gate voltage draws more than twice
 * the current per micron.
+* vbt biases the same units at half that current, for tails that need a
+* lower saturation voltage.
 
-.subckt bias vdd vss vbn
+.subckt bias vdd vss vbn vbt
 
 * reference diode, two units, vbn
 xm1a vbn vbn vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -27,6 +29,16 @@ xrs source vss vss rppd w=0.5u l=72u
 * pmos mirror, 1:1, long for output resistance
 xm3 gate gate vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm4 vbn gate vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* half-density output, vbt
+* xm5 copies the two-unit current into a four-unit diode, so a unit on vbt
+* carries half a unit current: at ff_hot its saturation voltage falls from
+* 0.21 to 0.18 V (kit model, one device at 125 C).
+xm5 vbt gate vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm6a vbt vbt vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm6b vbt vbt vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm6c vbt vbt vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm6d vbt vbt vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * start-up
 * xsu3 pulls the mirror gate into vbn while vbn is low. Once the loop runs,

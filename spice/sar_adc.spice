@@ -5,7 +5,7 @@
 + trim4 trim3 trim2 trim1 trim0 trim_search cmp
 
 * bias
-xbias vdd vss vbn bias
+xbias vdd vss vbn vbt bias
 
 * estimated wire loads, reference and common-mode lines
 * Each runs past both arrays, about 250 um, near 40 fF.
@@ -25,6 +25,6 @@ xdac_n vdd vss vref top_n bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnd
 * comparator
 * top_p falls as vinp rises, so it goes to the inverting input and cmp is
 * high when the input lies above the DAC's trial level.
-xcmp vdd vss top_n top_p latch_clk vbn vref trim4 trim3 trim2 trim1 trim0 trim_search cmp cmp_b comparator
+xcmp vdd vss top_n top_p latch_clk vbt vref trim4 trim3 trim2 trim1 trim0 trim_search cmp cmp_b comparator
 
 .ends sar_adc

@@ -1,6 +1,6 @@
 * Offset trim DAC
 
-.subckt trimdac vdd vss vref vbn outp outn trim4 trim3 trim2 trim1 trim0 trim_search
+.subckt trimdac vdd vss vref vbt outp outn trim4 trim3 trim2 trim1 trim0 trim_search
 
 * reference divider, taps 30 mV apart around 0.6 V
 * About 4 uA from vref. Lengths put the taps at 0.585 and 0.615 of vref
@@ -19,14 +19,22 @@ xrb3 mirror tap_low replica_tail vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps
 xrb4 mirror tap_low replica_tail vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xra3 sense tap_high replica_tail vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xra4 sense tap_high replica_tail vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrt1 replica_tail vbn vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrt2 replica_tail vbn vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrt3 replica_tail vbn vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrt4 replica_tail vbn vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrt5 replica_tail vbn vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrt6 replica_tail vbn vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrt7 replica_tail vbn vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrt8 replica_tail vbn vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrt1 replica_tail vbt vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrt2 replica_tail vbt vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrt3 replica_tail vbt vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrt4 replica_tail vbt vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrt5 replica_tail vbt vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrt6 replica_tail vbt vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrt7 replica_tail vbt vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrt8 replica_tail vbt vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrt9 replica_tail vbt vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrt10 replica_tail vbt vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrt11 replica_tail vbt vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrt12 replica_tail vbt vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrt13 replica_tail vbt vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrt14 replica_tail vbt vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrt15 replica_tail vbt vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrt16 replica_tail vbt vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * replica load mirror, eight pmos units a side
 * Units are w=8u l=4u, wide enough to keep the replica drains near

@@ -56,3 +56,13 @@ def test_supply_power_signs_and_sum():
         codes.supply_power([])
     with pytest.raises(ValueError):
         codes.supply_power([(1.2, math.nan)])
+
+
+def test_exchanged_power_either_direction():
+    assert codes.exchanged_power(0.6, -10e-6) == pytest.approx(6e-6)
+    assert codes.exchanged_power(0.6, 10e-6) == pytest.approx(6e-6)
+    assert codes.exchanged_power(0.6, -2e-6) == pytest.approx(1.2e-6)
+    with pytest.raises(ValueError):
+        codes.exchanged_power(0.6, math.nan)
+    with pytest.raises(ValueError):
+        codes.exchanged_power(math.inf, 1e-6)

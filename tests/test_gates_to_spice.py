@@ -17,7 +17,8 @@ spec.loader.exec_module(gates)
 
 
 def kit_cells():
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set, so the kit's cell library cannot be read"
     path = Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     assert path.is_file(), f"kit cell library missing at {path}"
     return gates.read_cell_ports(path)
