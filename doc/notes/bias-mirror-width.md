@@ -6,4 +6,4 @@ The first preamp tail was one sg13_lv_nmos of 28/4 um on vbn, meant to carry 14 
 
 ## Fix
 
-Every device on vbn, in the bias generator and in every sink that mirrors it, is built from whole 2/4 um units repeated as instances. The preamp tail is eight units, and the input pair uses the same 2/4 um finger so that its current density is a known multiple of the unit's. Note that the gm/ID tables stay valid across widths (fT and ID/W at fixed gm/ID move by about 3 % from 1 to 2 um), but the current at a fixed VGS does not.
+Every device on vbn, in the bias generator and in every sink that mirrors it, is built from whole 2/4 um units repeated as instances. The preamp tail became eight units (later sixteen at half the unit current, see the note on the preamp tail's headroom), and the input pair uses the same 2/4 um finger so that its current density is a known multiple of the unit's. Note that the gm/ID tables stay valid across widths (fT and ID/W at fixed gm/ID move by about 3 % from 1 to 2 um), but the current at a fixed VGS does not.
