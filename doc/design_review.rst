@@ -77,9 +77,9 @@ belongs to later work, the row says so.
        offset sigma and spreads the step by about 34 %, which can collapse
        the range on a rare sample.
      - high
-     - The replica is the pair's own size (four 2/4 um units a side on an
-       eight-unit tail), and its difference current is divided by 40 in
-       mirrors of long devices.
+     - The replica is the pair's own size (four 2/4 um units a side on the
+       same sixteen-unit tail as the preamp), and its difference current
+       is divided by 40 in mirrors of long devices.
      - ``trim`` bench, which prints ``trim_step_mv`` and ``trim_range_mv``
        for each of its 10 mismatch samples at every corner. Larger sample
        counts have not been run.

@@ -18,29 +18,29 @@ The input is sampled on the bottom plates of two binary-weighted arrays of 1024 
 
 ## Results
 
-The figures below come from the schematic, from the whole run of `signoff run signoff/sar_adc.toml` that `.ci/run` made on a clean clone on 8 cores (the CI run), except where a row names another run. No block is drawn yet, so no figure comes from an extracted layout.
+The figures below come from the schematic, from the whole run of `signoff run signoff/sar_adc.toml` that `.ci/run` made on a clean clone of commit cae8c84 on 8 cores (the CI run), except where a row names another run. No block is drawn yet, so no figure comes from an extracted layout.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| offset_trimmed | at most 1 mV | 0.537 mV | ff_hot, worst of 10 mismatch samples a corner (tt 0.44, ss_cold 0.30) |
-| offset_trimmed_stretch | at most 0.5 mV | 0.537 mV, missed by one sample | ff_hot |
+| offset_trimmed | at most 1 mV | 0.732 mV | ss_cold, worst of 10 mismatch samples a corner (tt 0.34, ff_hot 0.63) |
+| offset_trimmed_stretch | at most 0.5 mV | 0.732 mV, missed by 3 of 30 samples | ss_cold |
 | decision_time | at most 15 ns | 1.08 ns | ss_cold |
 | comparator_noise | at most 0.4 mV rms | 0.30 mV rms | ff_hot (tt 0.25, ss_cold 0.22) |
 | sample_settling | at most 0.5 LSB | 1.2e-7 LSB | ss_cold |
 | dc_sweep_typical | at most 1 LSB | 0 LSB | tt |
 | dc_sweep | at most 1.5 LSB | 0 LSB | every corner |
-| bias_startup | at most 10 us | 1.03 us | ff_hot |
-| power | at most 200 uW | 45.8 uW | tt |
+| bias_startup | at most 10 us | 1.27 us | ss_cold (tt 0.92, ff_hot 0.81) |
+| power | at most 200 uW | 48.5 uW | tt |
 | top_plate_hold (own row) | at most 0.25 LSB | 0.121 LSB | ff_hot at 1.08 and 1.32 V |
 | top_switch_stress (own row) | at most 1.45 V | 1.41 V | ff_hot |
-| preamp_gain (own row) | 3.5 to 4.5 | 3.92 to 4.06 | `signoff sim ... preamp` at each corner |
-| preamp_bandwidth (own row) | at least 20 MHz | 33.5 MHz | ss_cold, same runs |
-| preamp_headroom (own row) | at least 0.1 V | 0.124 V | ss_cold, same runs |
+| preamp_gain (own row) | 3.5 to 4.5 | 3.93 to 4.10 | every corner |
+| preamp_bandwidth (own row) | at least 20 MHz | 26.4 MHz | ss_cold (up to 33.5 at ff_hot) |
+| preamp_headroom (own row) | at least 0.1 V | 0.109 V | ff_hot (up to 0.138 at tt) |
 | model_agreement, dnl, sndr, logic and flow rows | | not built | |
 
-The trim bench also prints the trim DAC's step and range for every sample. Over the 30 samples the step was 0.67 to 0.79 mV, the range at least 9.96 mV and the untrimmed offset had an rms value of 1.9 to 2.3 mV a corner.
+The trim bench also prints the trim DAC's step and range for every sample. Over the 30 samples the step was 0.67 to 0.79 mV, the range at least 9.96 mV and the untrimmed offset had an rms value of 1.3 to 1.9 mV a corner.
 
-The power bench converted all three inputs correctly and measured 39.0 uW from vdd and 6.77 uW from vref, 45.8 uW in all (`signoff sim signoff/sar_adc.toml power --corner tt`, and the same figure in the CI run). An earlier whole run with a 10 ns maximum time step lost one of its three gate-level decks to 'timestep too small' at a clock edge; `doc/notes/converter-run-time.md` describes that failure.
+The power bench converted all three inputs correctly and measured 41.7 uW from vdd and 6.77 uW from vref, 48.5 uW in all; the vcm source exchanged 0.016 uW more, which the row does not count (CI run; `signoff sim signoff/sar_adc.toml power --corner tt` gave 48.495 uW before the whole-converter decks gained their node shunt). An earlier whole run with a 10 ns maximum time step lost one of its three gate-level decks to 'timestep too small' at a clock edge; `doc/notes/converter-run-time.md` describes that failure.
 
 Rows that are not met, and every part of the specification that is not built yet, stand in `signoff/pending`, which CI prints.
 
@@ -100,10 +100,10 @@ The plan sets CPU-time targets, and every one is missed. The times below were me
 
 | Run | Target | Measured |
 |---|---|---|
-| converter, one corner | 10 min on one core | 24.5 to 26.2 min wall in the CI run, in four decks side by side; 13.7 min wall at tt beside the power bench (`signoff sim ... converter --corner tt`) |
-| power, three conversions | 5 min | three decks of 15 min side by side, about 45 CPU minutes (`signoff sim ... power --corner tt`, run beside the converter bench) |
-| trim, one sample | 1 min | 106 to 141 s |
-| whole `signoff run` on 8 cores | 30 min | 36.3 min wall for its rows (2175 s); CPU time was not recorded. An earlier whole run, before the preamp rows and with a 10 ns maximum step, took 31.6 min wall and 200 CPU minutes |
+| converter, one corner | 10 min on one core | 42.4 to 45.6 min wall in the CI run: five trim decks one after another, then four sweep decks side by side; 19.9 min wall at ss_cold alone (`signoff sim ... converter --corner ss_cold`) |
+| power, three conversions | 5 min | three decks of 46 to 48 min side by side in the CI run; about 27 min each beside the trim bench (`signoff sim ... power --corner tt`) |
+| trim, one sample | 1 min | 256 to 299 s in the CI run, about 16 decks a sample; one deck alone took 13.6 s at tt |
+| whole `signoff run` on 8 cores | 30 min | 66.6 min wall for its rows (3993 s), with up to 15 decks at once on 8 cores; CPU time was not recorded. Earlier whole runs took 31.6 min (before the preamp rows, with a 10 ns maximum step) and 36.3 min (before the preamp tail moved to half density and the node shunt) |
 
 The gate-level logic costs most: alone, its 180 sg13g2 cells took 75 to 100 s for each microsecond simulated. The whole-converter decks run with trtol 1 and reltol 1e-4, because looser settings either moved a code or stopped on 'timestep too small'.
 
