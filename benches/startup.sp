@@ -1,12 +1,25 @@
 Bias start-up from a supply ramp
 
-* supply ramp from zero
-vsup vdd 0 pwl(0 0 1u {vdd})
+.include ../spice/comparator.spice
 
-* bias loaded by the preamp
+* supply and reference ramp from zero together
+vsup vdd 0 pwl(0 0 1u {vdd})
+vref_src vref_s 0 pwl(0 0 1u {vref})
+rref vref_s vref 100
+
+* bias loaded by the whole comparator core
+* vbt feeds both the preamp tail and the trim DAC's replica tail, so both
+* load the start-up. vtail measures what the core draws from vdd: the preamp
+* and the replica's mirrors. The latch is held in reset and draws none.
 xbias vdd 0 vbn vbt bias
-vtail vdd vddpre 0
-xpre vddpre 0 inp inn outp outn vbt preamp
+vtail vdd vddcmp 0
+xcmp vddcmp 0 inp inn clk vbt vref trim_lo trim_lo trim_lo trim_lo trim_lo trim_lo outp outn comparator
+rclk 0 clk 100
+rtrim 0 trim_lo 1k
+
+* latch outputs into logic inputs
+xloadp qp outp vdd 0 sg13g2_inv_1
+xloadn qn outn vdd 0 sg13g2_inv_1
 
 * inputs at vcm through 100 ohm
 vcm cm 0 {vcm}

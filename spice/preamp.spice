@@ -5,6 +5,8 @@
 *   offset sets the area: WL = 30.4 um2, and L = 4 um needs the least current
 *   in bias units: 4 fingers of 2/4 um a side, tail 8 units, gm/ID 14.6,
 *   gm 58.5 uS, RL 74 kohm, 37 MHz, Cgg 203 fF, sigma 0.97 mV
+* The eight-unit tail of the printout is built as sixteen units at half the
+* unit current, the same 8 uA (see the tail below).
 * The loads are drawn at 78 kohm, 5 % above the table value, which puts the
 * gain at tt on 4.0 in the preamp check.
 
