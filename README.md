@@ -18,7 +18,7 @@ The input is sampled on the bottom plates of two binary-weighted arrays of 1024 
 
 ## Results
 
-The figures below come from the schematic, from the whole run of `signoff run signoff/sar_adc.toml` that `.ci/run` made on a clean clone of commit cae8c84 on 8 cores (the CI run), except where a row names another run. No block is drawn yet, so no figure comes from an extracted layout.
+The figures below come from the schematic, from the whole run of `signoff run signoff/sar_adc.toml` that `.ci/run` made on a clean clone of commit a0e28e3 on 8 cores (the CI run), except where a row names another run. No block is drawn yet, so no figure comes from an extracted layout.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -29,7 +29,7 @@ The figures below come from the schematic, from the whole run of `signoff run si
 | sample_settling | at most 0.5 LSB | 1.2e-7 LSB | ss_cold |
 | dc_sweep_typical | at most 1 LSB | 0 LSB | tt |
 | dc_sweep | at most 1.5 LSB | 0 LSB | every corner |
-| bias_startup | at most 10 us | 1.27 us | ss_cold (tt 0.92, ff_hot 0.81) |
+| bias_startup | at most 10 us | 1.34 us | ss_cold (tt 0.95, ff_hot 0.87) |
 | power | at most 200 uW | 48.5 uW | tt |
 | top_plate_hold (own row) | at most 0.25 LSB | 0.121 LSB | ff_hot at 1.08 and 1.32 V |
 | top_switch_stress (own row) | at most 1.45 V | 1.41 V | ff_hot |
@@ -100,10 +100,10 @@ The plan sets CPU-time targets, and every one is missed. The times below were me
 
 | Run | Target | Measured |
 |---|---|---|
-| converter, one corner | 10 min on one core | 42.4 to 45.6 min wall in the CI run: five trim decks one after another, then four sweep decks side by side; 19.9 min wall at ss_cold alone (`signoff sim ... converter --corner ss_cold`) |
-| power, three conversions | 5 min | three decks of 46 to 48 min side by side in the CI run; finished within 27 min beside the trim bench (`signoff sim ... power --corner tt`) |
-| trim, one sample | 1 min | 256 to 299 s in the CI run, about 16 decks a sample; one deck alone took 13.6 s at tt |
-| whole `signoff run` on 8 cores | 30 min | 66.6 min wall for its rows (3993 s), with up to 15 decks at once on 8 cores; CPU time was not recorded. Earlier whole runs took 31.6 min (before the preamp rows, with a 10 ns maximum step) and 36.3 min (before the preamp tail moved to half density and the node shunt) |
+| converter, one corner | 10 min on one core | 30.6 to 32.8 min wall in the CI run: five trim decks one after another, then four sweep decks side by side; 19.9 min wall at ss_cold alone (`signoff sim ... converter --corner ss_cold`) |
+| power, three conversions | 5 min | three decks of 34.5 to 35.6 min side by side in the CI run; finished within 27 min beside the trim bench (`signoff sim ... power --corner tt`) |
+| trim, one sample | 1 min | 180 to 239 s in the CI run, about 16 decks a sample; one deck alone took 13.6 s at tt |
+| whole `signoff run` on 8 cores | 30 min | 48.9 min wall for its rows (2935 s), with up to 15 decks at once on 8 cores; CPU time was not recorded. Earlier whole runs took 31.6 min (before the preamp rows, with a 10 ns maximum step), 36.3 min (before the preamp tail moved to half density and the node shunt) and 66.6 min (commit cae8c84, same circuits, on the same 8 cores) |
 
 The gate-level logic costs most: alone, its 180 sg13g2 cells took 75 to 100 s for each microsecond simulated. The whole-converter decks run with trtol 1 and reltol 1e-4, because looser settings either moved a code or stopped on 'timestep too small'.
 
