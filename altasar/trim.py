@@ -21,6 +21,19 @@ def vote(decisions):
     return 2 * sum(decisions) > len(decisions)
 
 
+def vote_input(noise):
+    """Input at which one noiseless decision equals the vote over noisy ones.
+
+    A noiseless comparator decides 1 for input n exactly when n lies above
+    its threshold, so the majority over an odd number of inputs is 1
+    exactly when their median lies above it.
+    """
+    noise = np.asarray(noise, dtype=float)
+    if noise.ndim != 1 or len(noise) % 2 == 0 or not np.all(np.isfinite(noise)):
+        raise ValueError(f"a vote needs an odd number of finite inputs, not {noise!r}")
+    return float(np.median(noise))
+
+
 def search(test):
     """Trim code (trim4 sign, trim[3:0] magnitude) from test(code, search) -> decision.
 
@@ -83,3 +96,61 @@ def bisect(decide, low, high, count):
 
     found = (low + high) / 2
     return float(found[0]) if scalar else found
+
+
+def curve(thresholds):
+    """Figures of a trim DAC from comparator thresholds in mV.
+
+    thresholds maps (level, search) to the input at which the decision
+    flips, level from -15 to 15 in steps and search True where trim_search
+    was high. Levels 0, 15 and -15 must be there. Steps between measured
+    levels that are next to each other give the monotonicity, each level's
+    distance from the line through -15 and 15 gives the error, and each
+    searched level m gives the half step, (T(m, search) - T(m - 1)) /
+    (T(m) - T(m - 1)) on the side of m.
+    """
+    values = {}
+    for key, value in thresholds.items():
+        if not (isinstance(key, tuple) and len(key) == 2 and isinstance(key[0], (int, np.integer))
+                and -15 <= key[0] <= 15 and isinstance(key[1], (bool, np.bool_))):
+            raise ValueError(f"a threshold key is (level, search), not {key!r}")
+        if not np.isfinite(value):
+            raise ValueError(f"the threshold at {key} is {value!r}")
+        values[(int(key[0]), bool(key[1]))] = float(value)
+    for level in (0, 15, -15):
+        if (level, False) not in values:
+            raise ValueError(f"level {level} was not measured")
+
+    step = (values[(15, False)] - values[(-15, False)]) / 30
+    if step <= 0:
+        raise ValueError(f"levels -15 to 15 span {30 * step:.4g} mV, so the trim does not move the threshold up")
+    levels = sorted(level for level, search in values if not search)
+    zero = values[(0, False)]
+
+    # steps between neighbouring levels, in steps
+    ratios = [(values[(upper, False)] - values[(lower, False)]) / step
+              for lower, upper in zip(levels, levels[1:]) if upper == lower + 1]
+
+    # distance of each level from the line, in steps
+    errors = [(values[(level, False)] - zero) / step - level for level in levels]
+    line = [(values[(level, False)] - values[(-15, False)]) / step - (level + 15) for level in levels]
+
+    # half steps where trim_search was high
+    halves = []
+    for level, search in values:
+        if not search:
+            continue
+        below = level - int(np.sign(level))
+        if level == 0 or (below, False) not in values or (level, False) not in values:
+            raise ValueError(f"search at level {level} needs levels {below} and {level} measured")
+        halves.append((values[(level, True)] - values[(below, False)]) / (values[(level, False)] - values[(below, False)]))
+
+    return {
+        "step_mv": step,
+        "range_mv": min(values[(15, False)] - zero, zero - values[(-15, False)]),
+        "min_step_ratio": min(ratios) if ratios else float("nan"),
+        "max_step_ratio": max(ratios) if ratios else float("nan"),
+        "error_steps": max(max(abs(value) for value in errors), max(abs(value) for value in line)),
+        "half_step_min": min(halves) if halves else float("nan"),
+        "half_step_max": max(halves) if halves else float("nan"),
+    }

@@ -26,6 +26,15 @@ xm1d outn inp tail vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68
 xrp vdd outp vss rppd w=0.5u l=152u
 xrn vdd outn vss rppd w=0.5u l=152u
 
+* output clamp
+* A full-scale first decision steers the whole tail into one load and
+* dropped that output to 0.33 V at ff_hot, which crushed the trim DAC's
+* cascodes and left 0.39 LSB of error at the next decision. The diodes
+* hold the outputs within a threshold of each other, about 0.4 V, and
+* sit off near balance.
+xclamp_p outp outp outn vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xclamp_n outn outn outp vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * tail, sixteen units on vbt, each at half a unit current (8 uA at tt)
 * At full density the tail sat 0.08 V above its saturation voltage at
 * ff_hot; half the density gives it the 0.1 V of the headroom row.

@@ -2,15 +2,16 @@
 
 .subckt trimdac vdd vss vref vbt outp outn trim4 trim3 trim2 trim1 trim0 trim_search
 
-* reference divider, taps 30 mV apart around 0.6 V
-* About 4 uA from vref. Lengths put the taps at 0.585 and 0.615 of vref
-* with the contact heads included.
-xrtop vref tap_high vss rppd w=1u l=370u
-xrmid tap_high tap_low vss rppd w=1u l=28.5u
-xrbot tap_low vss vss rppd w=1u l=561u
+* reference divider, taps 28.5 mV apart around 0.6 V
+* About 4 uA from vref. Lengths put the taps at 0.586 and 0.614 of vref
+* with the contact heads included. The spacing centres the step between
+* its corners, 0.70 mV at ss_cold and 0.83 mV at ff_hot.
+xrtop vref tap_high vss rppd w=1u l=370.7u
+xrmid tap_high tap_low vss rppd w=1u l=27.1u
+xrbot tap_low vss vss rppd w=1u l=561.7u
 
 * replica of the preamp input pair, same units and tail
-* The high tap side draws delta = gm x 30 mV more than the low side.
+* The high tap side draws delta = gm x 28.5 mV more than the low side.
 xra1 sense tap_high replica_tail vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xra2 sense tap_high replica_tail vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrb1 mirror tap_low replica_tail vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -64,19 +65,21 @@ xpd2 sense sense vdd vdd sg13_lv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=1
 xpd3 sense sense vdd vdd sg13_lv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xpd4 sense sense vdd vdd sg13_lv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* delta / 2 into the unit diode
-xpo1 cascode sense vdd vdd sg13_lv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xpo2 cascode sense vdd vdd sg13_lv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* delta / 4 into the unit diode
+xpo cascode sense vdd vdd sg13_lv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * cascode bias, two diodes at ten units each
 * The sinks lose about 15 % of their current per 0.6 V of drain voltage
-* even at l=20u, so the enable switches run as cascodes from this rail
-* and hold every sink drain near the unit diode's own.
+* even at l=20u, so every group has a cascode from this rail, which holds
+* its sink drain near the unit diode's own.
 xcd1 cascode cascode unit_gate vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcd2 cascode cascode unit_gate vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* unit diode, twenty units, so one unit carries delta / 40
-* Units are w=1u l=20u, for about 2 % current mismatch at 45 nA.
+* unit diode, twenty units, so one unit carries delta / 80
+* Every unit of a group steers between the outputs, so moving one unit
+* moves the difference current by two units, and one trim step is
+* 2 x delta / 80 / gm = 0.71 mV at the input.
+* Units are w=1u l=20u, for about 2 % current mismatch at 22 nA.
 xnd1 unit_gate unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnd2 unit_gate unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnd3 unit_gate unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -98,116 +101,184 @@ xnd18 unit_gate unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2
 xnd19 unit_gate unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnd20 unit_gate unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* binary sinks
-xs0 sink0 unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs1a sink1 unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs1b sink1 unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs2a sink2 unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs2b sink2 unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs2c sink2 unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs2d sink2 unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs3a sink3 unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs3b sink3 unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs3c sink3 unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs3d sink3 unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs3e sink3 unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs3f sink3 unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs3g sink3 unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs3h sink3 unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* sinks, two equal groups a bit
+* Group a of a bit sinks from outp and group b from outn while the bit is
+* off, so the outputs always share the same total current and their
+* common mode does not follow the code.
+xsa0 sink_a0 unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsa1_1 sink_a1 unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsa1_2 sink_a1 unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsa2_1 sink_a2 unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsa2_2 sink_a2 unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsa2_3 sink_a2 unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsa2_4 sink_a2 unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsa3_1 sink_a3 unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsa3_2 sink_a3 unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsa3_3 sink_a3 unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsa3_4 sink_a3 unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsa3_5 sink_a3 unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsa3_6 sink_a3 unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsa3_7 sink_a3 unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsa3_8 sink_a3 unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsb0 sink_b0 unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsb1_1 sink_b1 unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsb1_2 sink_b1 unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsb2_1 sink_b2 unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsb2_2 sink_b2 unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsb2_3 sink_b2 unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsb2_4 sink_b2 unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsb3_1 sink_b3 unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsb3_2 sink_b3 unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsb3_3 sink_b3 unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsb3_4 sink_b3 unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsb3_5 sink_b3 unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsb3_6 sink_b3 unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsb3_7 sink_b3 unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsb3_8 sink_b3 unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* half-unit sink, two units in series
-xsh1 sink_half unit_gate half_mid vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsh2 half_mid unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* half-unit sinks for trim_search, two units in series each
+xsah1 sink_ah unit_gate half_a vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsah2 half_a unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsbh1 sink_bh unit_gate half_b vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsbh2 half_b unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* sink cascodes
-* Lengths follow the bit weight, so every cascode runs at the density of
-* the cascode diodes and every sink drain sits at the same voltage.
-xk0 cascode_top0 cascode sink0 vss sg13_lv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xk1 cascode_top1 cascode sink1 vss sg13_lv_nmos w=0.3u l=5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xk2 cascode_top2 cascode sink2 vss sg13_lv_nmos w=0.3u l=2.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xk3 cascode_top3 cascode sink3 vss sg13_lv_nmos w=0.3u l=1.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkh cascode_top_half cascode sink_half vss sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-* sign drive
+* sign
 xsign_bn sign_b trim4 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsign_bp sign_b trim4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xsign_n sign sign_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsign_p sign sign_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* enable drive
-xoff0_n off0 trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xoff0_p off0 trim0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xoff1_n off1 trim1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xoff1_p off1 trim1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xoff2_n off2 trim2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xoff2_p off2 trim2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xoff3_n off3 trim3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xoff3_p off3 trim3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xoff_half_n off_half trim_search vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xoff_half_p off_half trim_search vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* sink drain capacitors, scaled with the group
+* Each takes the sinks' noise above a few MHz to ground before the
+* cascodes pass it to the outputs. Without them the sinks added 0.19 mV
+* rms to the comparator's input noise at tt.
+xcs_a0 sink_a0 vss cap_cmim w=2.6u l=2.6u
+xcs_b0 sink_b0 vss cap_cmim w=2.6u l=2.6u
+xcs_a1 sink_a1 vss cap_cmim w=3.6u l=3.6u
+xcs_b1 sink_b1 vss cap_cmim w=3.6u l=3.6u
+xcs_a2 sink_a2 vss cap_cmim w=5.1u l=5.1u
+xcs_b2 sink_b2 vss cap_cmim w=5.1u l=5.1u
+xcs_a3 sink_a3 vss cap_cmim w=7.3u l=7.3u
+xcs_b3 sink_b3 vss cap_cmim w=7.3u l=7.3u
+xcs_ah sink_ah vss cap_cmim w=2.6u l=2.6u
+xcs_bh sink_bh vss cap_cmim w=2.6u l=2.6u
 
-* enable switches, pmos
-* A disabled bit's switch has its gate at vdd, above its source near the
-* preamp output, so it leaks nothing. An nmos switch at vgs = 0 leaks
-* about half a unit at ff, 1.32 V, 125 C.
-xen0 steer0 off0 cascode_top0 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xen1 steer1 off1 cascode_top1 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xen2 steer2 off2 cascode_top2 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xen3 steer3 off3 cascode_top3 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xenhalf steer_half off_half cascode_top_half vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* gate rail for the steering cells
+* A copy of the cascode rail on its own branch. A code change takes the
+* charge of the steering gates from it, and when that came from the
+* cascode rail itself, the unit diode gate moved and every sink was 5 %
+* low for microseconds. Four units at five times the unit density put it
+* about 55 mV above the cascode rail, which moves every sink by the same
+* 1.5 %.
+xpg gate_rail sense vdd vdd sg13_lv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xgd1 gate_rail gate_rail rail_low vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xgd2 gate_rail gate_rail rail_low vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xgu1 rail_low rail_low vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xgu2 rail_low rail_low vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xgu3 rail_low rail_low vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xgu4 rail_low rail_low vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xgate_rail_cap gate_rail vss cap_cmim w=11.5u l=11.5u
 
-* dump switches, pmos
-* A disabled sink keeps its current, taken from vdd, so its cascode and
-* drain stay biased. Switched off instead, a 20 nA sink took microseconds
-* to recharge its cascode, and a code was not settled at the next test.
-xdump0 cascode_top0 trim0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xdump1 cascode_top1 trim1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xdump2 cascode_top2 trim2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xdump3 cascode_top3 trim3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xdumphalf cascode_top_half trim_search vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-
-* steering switches, pmos, smallest size
-* The preamp outputs sit at 0.8 to 1.0 V, where a pmos with its gate at
-* vss is well on at every corner and an nmos is not. The latch kicks
-* both outputs by a few hundred mV when it fires, so any capacitance
-* that the code moves from one output to the other becomes an offset.
-* Each bit therefore has a dummy node on the other output.
-xsp0 outp sign_b steer0 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xsn0 outn sign steer0 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xsp1 outp sign_b steer1 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xsn1 outn sign steer1 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xsp2 outp sign_b steer2 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xsn2 outn sign steer2 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xsp3 outp sign_b steer3 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xsn3 outn sign steer3 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-
-* half unit on the other side
-xsphalf outp sign steer_half vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xsnhalf outn sign_b steer_half vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-
-* dummy steering paths, without sinks
-* Each mirrors its bit's switches and cascode on the other output, and
-* its enable follows the bit, so both outputs carry the same capacitance
-* whatever the code.
-xdp0 outp sign dummy0 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xdn0 outn sign_b dummy0 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xde0 dummy0 off0 dummy_top0 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xdk0 dummy_top0 cascode dummy_sink0 vss sg13_lv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xdp1 outp sign dummy1 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xdn1 outn sign_b dummy1 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xde1 dummy1 off1 dummy_top1 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xdk1 dummy_top1 cascode dummy_sink1 vss sg13_lv_nmos w=0.3u l=5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xdp2 outp sign dummy2 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xdn2 outn sign_b dummy2 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xde2 dummy2 off2 dummy_top2 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xdk2 dummy_top2 cascode dummy_sink2 vss sg13_lv_nmos w=0.3u l=2.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xdp3 outp sign dummy3 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xdn3 outn sign_b dummy3 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xde3 dummy3 off3 dummy_top3 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xdk3 dummy_top3 cascode dummy_sink3 vss sg13_lv_nmos w=0.3u l=1.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xdphalf outp sign_b dummy_half vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xdnhalf outn sign dummy_half vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xdehalf dummy_half off_half dummy_top_half vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xdkhalf dummy_top_half cascode dummy_sink_half vss sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* steering cells
+* Each group's sink feeds a pair of cascodes, one drain on each output,
+* and its gates steer the current. The outputs always carry the same
+* drains, on or off, so the latch's kick meets the same capacitance
+* whatever the code. Lengths follow the group's current, so the
+* conducting cascode runs at the density of the cascode diodes. They are
+* as narrow as the kit allows, because at 0.3 um wide the longer ones
+* moved the threshold by up to 0.04 mV for each group that the code
+* steered, through their channel charge under the latch's kick.
+* The gates swing between vss and the gate rail, driven by a nand and an
+* inverter on that rail, with their wells on it too.
+* group a0
+xka0p outp stay_a0 sink_a0 vss sg13_lv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xka0n outn leave_a0 sink_a0 vss sg13_lv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsa0_pa stay_a0 trim0 gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsa0_pb stay_a0 sign_b gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsa0_na stay_a0 trim0 stay_a0_mid vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsa0_nb stay_a0_mid sign_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xla0_p leave_a0 stay_a0 gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xla0_n leave_a0 stay_a0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* group b0
+xkb0n outn stay_b0 sink_b0 vss sg13_lv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkb0p outp leave_b0 sink_b0 vss sg13_lv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsb0_pa stay_b0 trim0 gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsb0_pb stay_b0 sign gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsb0_na stay_b0 trim0 stay_b0_mid vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsb0_nb stay_b0_mid sign vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xlb0_p leave_b0 stay_b0 gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xlb0_n leave_b0 stay_b0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* group a1
+xka1p outp stay_a1 sink_a1 vss sg13_lv_nmos w=0.15u l=2.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xka1n outn leave_a1 sink_a1 vss sg13_lv_nmos w=0.15u l=2.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsa1_pa stay_a1 trim1 gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsa1_pb stay_a1 sign_b gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsa1_na stay_a1 trim1 stay_a1_mid vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsa1_nb stay_a1_mid sign_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xla1_p leave_a1 stay_a1 gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xla1_n leave_a1 stay_a1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* group b1
+xkb1n outn stay_b1 sink_b1 vss sg13_lv_nmos w=0.15u l=2.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkb1p outp leave_b1 sink_b1 vss sg13_lv_nmos w=0.15u l=2.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsb1_pa stay_b1 trim1 gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsb1_pb stay_b1 sign gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsb1_na stay_b1 trim1 stay_b1_mid vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsb1_nb stay_b1_mid sign vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xlb1_p leave_b1 stay_b1 gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xlb1_n leave_b1 stay_b1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* group a2
+xka2p outp stay_a2 sink_a2 vss sg13_lv_nmos w=0.15u l=1.25u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xka2n outn leave_a2 sink_a2 vss sg13_lv_nmos w=0.15u l=1.25u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsa2_pa stay_a2 trim2 gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsa2_pb stay_a2 sign_b gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsa2_na stay_a2 trim2 stay_a2_mid vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsa2_nb stay_a2_mid sign_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xla2_p leave_a2 stay_a2 gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xla2_n leave_a2 stay_a2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* group b2
+xkb2n outn stay_b2 sink_b2 vss sg13_lv_nmos w=0.15u l=1.25u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkb2p outp leave_b2 sink_b2 vss sg13_lv_nmos w=0.15u l=1.25u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsb2_pa stay_b2 trim2 gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsb2_pb stay_b2 sign gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsb2_na stay_b2 trim2 stay_b2_mid vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsb2_nb stay_b2_mid sign vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xlb2_p leave_b2 stay_b2 gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xlb2_n leave_b2 stay_b2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* group a3
+xka3p outp stay_a3 sink_a3 vss sg13_lv_nmos w=0.15u l=0.625u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xka3n outn leave_a3 sink_a3 vss sg13_lv_nmos w=0.15u l=0.625u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsa3_pa stay_a3 trim3 gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsa3_pb stay_a3 sign_b gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsa3_na stay_a3 trim3 stay_a3_mid vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsa3_nb stay_a3_mid sign_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xla3_p leave_a3 stay_a3 gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xla3_n leave_a3 stay_a3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* group b3
+xkb3n outn stay_b3 sink_b3 vss sg13_lv_nmos w=0.15u l=0.625u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkb3p outp leave_b3 sink_b3 vss sg13_lv_nmos w=0.15u l=0.625u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsb3_pa stay_b3 trim3 gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsb3_pb stay_b3 sign gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsb3_na stay_b3 trim3 stay_b3_mid vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsb3_nb stay_b3_mid sign vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xlb3_p leave_b3 stay_b3 gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xlb3_n leave_b3 stay_b3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* group ah
+xkahp outp stay_ah sink_ah vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkahn outn leave_ah sink_ah vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsah_pa stay_ah trim_search gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsah_pb stay_ah sign gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsah_na stay_ah trim_search stay_ah_mid vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsah_nb stay_ah_mid sign vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xlah_p leave_ah stay_ah gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xlah_n leave_ah stay_ah vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* group bh
+xkbhn outn stay_bh sink_bh vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkbhp outp leave_bh sink_bh vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsbh_pa stay_bh trim_search gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsbh_pb stay_bh sign_b gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsbh_na stay_bh trim_search stay_bh_mid vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsbh_nb stay_bh_mid sign_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xlbh_p leave_bh stay_bh gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xlbh_n leave_bh stay_bh vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 .ends trimdac

@@ -137,3 +137,83 @@ def test_bisect_refuses_garbled_input():
         trim.bisect(lambda x: None, -1.0, 1.0, 10)
     with pytest.raises(ValueError):
         trim.bisect(lambda xs: [True], [-1, -1], [1, 1], 10)
+
+
+def ideal_curve(step=0.75, offset=-1.2, levels=range(-15, 16), searched=(1, 2, 4, 8, -1, -2, -4, -8)):
+    thresholds = {(level, False): offset + step * level for level in levels}
+    for level in searched:
+        thresholds[(level, True)] = offset + step * (level - 0.5 * np.sign(level))
+    return thresholds
+
+
+def test_curve_of_an_ideal_dac():
+    figures = trim.curve(ideal_curve())
+    assert figures["step_mv"] == pytest.approx(0.75)
+    assert figures["range_mv"] == pytest.approx(11.25)
+    assert figures["min_step_ratio"] == pytest.approx(1.0)
+    assert figures["max_step_ratio"] == pytest.approx(1.0)
+    assert figures["error_steps"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["half_step_min"] == pytest.approx(0.5)
+    assert figures["half_step_max"] == pytest.approx(0.5)
+
+
+def test_curve_range_takes_the_shorter_side():
+    thresholds = ideal_curve(offset=0.0)
+    thresholds[(0, False)] = 1.5
+    assert trim.curve(thresholds)["range_mv"] == pytest.approx(11.25 - 1.5)
+    thresholds[(0, False)] = -1.5
+    assert trim.curve(thresholds)["range_mv"] == pytest.approx(11.25 - 1.5)
+
+
+def test_curve_finds_a_missing_code_either_side():
+    # level 8 sits a whole step high, so 7 to 8 is two steps and 8 to 9 none
+    for level in (8, -7):
+        thresholds = ideal_curve(step=1.0, offset=0.0)
+        thresholds[(level, False)] += 1.0
+        figures = trim.curve(thresholds)
+        assert figures["max_step_ratio"] == pytest.approx(2.0)
+        assert figures["min_step_ratio"] == pytest.approx(0.0, abs=1e-9)
+        assert figures["error_steps"] == pytest.approx(1.0)
+
+
+def test_curve_sees_a_falling_step():
+    thresholds = ideal_curve(step=1.0, offset=0.0)
+    thresholds[(4, False)] = 2.5
+    assert trim.curve(thresholds)["min_step_ratio"] == pytest.approx(-0.5)
+
+
+def test_curve_half_step_either_order():
+    for low, high in ((3, -2), (-2, 3)):
+        thresholds = ideal_curve(step=1.0, offset=0.0)
+        thresholds[(low, True)] = thresholds[(low, False)] - 0.7 * np.sign(low)
+        thresholds[(high, True)] = thresholds[(high, False)] - 0.2 * np.sign(high)
+        figures = trim.curve(thresholds)
+        assert figures["half_step_min"] == pytest.approx(0.3)
+        assert figures["half_step_max"] == pytest.approx(0.8)
+
+
+def test_curve_refuses_garbled_input():
+    for broken in ({(15, False): 1.0, (-15, False): -1.0},
+                   {**ideal_curve(), (3, False): float("nan")},
+                   {**ideal_curve(), (16, False): 12.0},
+                   {**ideal_curve(), ("3", False): 1.0},
+                   {**ideal_curve(levels=(0, 15, -15, 1), searched=(2,))}):
+        with pytest.raises(ValueError):
+            trim.curve(broken)
+    flipped = {key: -value for key, value in ideal_curve().items()}
+    with pytest.raises(ValueError):
+        trim.curve(flipped)
+
+
+def test_vote_input_gives_the_vote_of_a_noiseless_comparator():
+    rng = np.random.default_rng(11)
+    for _ in range(500):
+        noise = rng.normal(0.0, 0.3, trim.VOTES)
+        threshold = rng.normal(0.0, 0.4)
+        assert (trim.vote_input(noise) > threshold) == trim.vote(list(noise > threshold))
+
+
+def test_vote_input_refuses_garbled_input():
+    for broken in ([0.1] * 8, [], [0.1, float("nan"), 0.2], [[0.1, 0.2, 0.3]]):
+        with pytest.raises(ValueError):
+            trim.vote_input(broken)

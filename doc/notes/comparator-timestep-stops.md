@@ -1,0 +1,9 @@
+# Comparator decks stopped on 'timestep too small'
+
+## Cause
+
+Three of the first eighteen runs of the trim and trim-curve benches stopped on 'timestep too small' at a latch clock edge, once at node clk and twice at node vref, at tt and ss_cold, with the first cut's trtol of 1. Each stop repeated when its deck was run again, so none was random. In the first, the latch clock came straight from the bench's source through 100 ohm onto a few femtofarads of gate, and a kit buffer with its wire load between them let the deck finish. The vref stops stayed after that: the node moved by less than a microvolt around the edge, and the deck finished with the top resistor of the trim divider split in two, with an ideal resistor there, with trapezoidal integration, with reltol at 5e-5, or with a 1 Tohm shunt on every node. A larger iteration limit (itl4 = 100), second-order gear and a 3.7 pF load on vref did not help. With the shunt in place, the next stop came at an inner node of the clock buffer, during a slow regeneration near the threshold, and that deck in turn finished with any of trtol 1 or 3, trapezoidal integration or reltol 5e-5. The stops are numerical, in the solver's path through a latch that regenerates slowly, and not a fault of the circuit.
+
+## Fix
+
+The latch clock comes from a kit buffer with its wire load in every comparator deck, as it does in the converter. The comparator benches rerun a deck that stops on 'timestep too small' once, with reltol at 5e-5, which is tighter than the corner's, and print how many decks they reran (`trim_reruns`, `curve_reruns`). A second stop fails the bench. The configuration went back to ngspice's default truncation tolerance, because trtol = 1 did not prevent the stops and made the comparator decks 1.5 times slower.
