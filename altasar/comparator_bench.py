@@ -67,9 +67,10 @@ class Bench:
         self.vcm = setting("VCM")
         self.includes = ngspice.signoff_includes()
         self.includes += f'.include "{ROOT / "spice" / "comparator.spice"}"\n.include "{os.path.expandvars(STDCELLS)}"\n'
+        self.temperature = None
         self.runs = 0
         self.reruns = 0
-        self.probes = []
+        self.probes = {}
 
     def deck(self, slots):
         """Deck for a list of (code, search, input_mv), one decision a slot."""
@@ -79,6 +80,7 @@ class Bench:
         lines = [
             "Comparator core, one decision a slot",
             self.includes,
+            f".temp {self.temperature:g}" if self.temperature is not None else "",
             "* supplies, reference and clock through their source resistance",
             "vdd vdd 0 {vdd}",
             "vref_src vref_s 0 {vref}",
@@ -139,12 +141,12 @@ class Bench:
             found = ngspice.run(deck.replace("\n.tran ", f"\n.option reltol={RERUN_RELTOL:g}\n.tran ", 1),
                                 self.folder, stem + "_rerun")
 
-        # same mismatch draw in every run
+        # same mismatch draw in every run at one temperature
         # The bias generator's reference voltage at the operating point
         # depends on its own devices' draws alone, not on the code or input.
-        self.probes.append(found["probe"])
-        if abs(self.probes[-1] - self.probes[0]) > 1e-5:
-            raise ngspice.SimulationError(f"vbn at the operating point moved between runs ({self.probes[0]:.9g} V, then {self.probes[-1]:.9g} V), so the runs saw different mismatch draws")
+        first = self.probes.setdefault(self.temperature, found["probe"])
+        if abs(found["probe"] - first) > 1e-5:
+            raise ngspice.SimulationError(f"vbn at the operating point moved between runs ({first:.9g} V, then {found['probe']:.9g} V), so the runs saw different mismatch draws")
 
         # logic levels only
         result = []
