@@ -1,0 +1,25 @@
+# Recorded runs outside CI
+# Each runs benches of the sign-off configuration on more samples or at more
+# corners than CI can afford, and leaves its figures under build/runs.
+
+RUNS := build/runs
+
+.PHONY: trim-samples trim-curve-samples trim-drift crossings
+
+# Trim search on 50 mismatch samples a corner
+trim-samples:
+	signoff sim $(CONFIG) trim --corner tt,ss_cold,ff_hot --samples 50 --out $(RUNS)/trim_samples
+
+# Trim curve on 3 mismatch samples a corner
+trim-curve-samples:
+	signoff sim $(CONFIG) trim_curve --corner tt,ss_cold,ff_hot --samples 3 --out $(RUNS)/trim_curve_samples
+
+# Trim at 27 C, residual at -40 and 125 C with the same code
+trim-drift:
+	signoff sim $(CONFIG) trim_drift --corner tt --samples 10 --out $(RUNS)/trim_drift
+
+# Shortest bench of each block at the crossings of the ranges
+CROSSINGS := ss_cold_bcs,ff_hot_low,ff_hot_wcs,sf_cold,fs_hot
+crossings:
+	signoff sim benches/crossings.toml sampler preamp decision noise startup top_hold recovery trim_curve \
+		--corner $(CROSSINGS) --out $(RUNS)/crossings

@@ -7,3 +7,7 @@ Three of the first eighteen runs of the trim and trim-curve benches stopped on '
 ## Fix
 
 The latch clock comes from a kit buffer with its wire load in every comparator deck, as it does in the converter. The comparator benches rerun a deck that stops on 'timestep too small' once, with reltol at 5e-5, which is tighter than the corner's, and print how many decks they reran (`trim_reruns`, `curve_reruns`). A second stop fails the bench. The comparator decks run at ngspice's default truncation tolerance (trtol = 7), because trtol = 1 did not prevent these stops and made them 1.5 times slower. The configuration keeps trtol = 1 for every other deck, because the start-up deck stopped at ss_cold at the default.
+
+## Run on 50 samples a corner
+
+`make trim-samples` ran the trim bench on 50 mismatch samples at each of tt, ss_cold and ff_hot, on the schematic. No run stopped. One deck at ss_cold stopped once and finished when it was rerun. The residual offset after trim was at most 0.635 mV (tt and ff_hot) and 0.537 mV at ss_cold, with 9 of the 150 samples above 0.5 mV, and the untrimmed offset had an rms value of 1.94 to 2.02 mV a corner.
