@@ -5,6 +5,7 @@ import math
 BITS = 10
 FULL_SCALE = 2.0
 LSB = FULL_SCALE / 2 ** BITS
+CARRIES = (256, 512, 768)
 
 
 def ideal_code(difference):
@@ -21,11 +22,38 @@ def code_centre(code):
     return (code + 0.5) * LSB - FULL_SCALE / 2
 
 
+def transition(code):
+    """Differential input at which the ideal code steps from code - 1 to code."""
+    if not 0 < code < 2 ** BITS:
+        raise ValueError(f"code {code} has no lower neighbour in 0 to {2 ** BITS - 1}")
+    return code * LSB - FULL_SCALE / 2
+
+
 def sweep_codes(count, first=3, last=1020):
     """Evenly spread codes of a DC sweep, near both ends of the range."""
     if count < 2:
         raise ValueError("a sweep needs at least two points")
     return [first + round(index * (last - first) / (count - 1)) for index in range(count)]
+
+
+def carry_inputs(carries=CARRIES, margin=0.25):
+    """Inputs margin LSB below and above the transition of each carry, so an
+    error of margin LSB in either direction moves a code."""
+    if not 0 < margin < 0.5:
+        raise ValueError(f"margin {margin!r} LSB must lie between 0 and 0.5")
+    inputs = []
+    for code in carries:
+        inputs += [transition(code) - margin * LSB, transition(code) + margin * LSB]
+    return inputs
+
+
+def sweep_inputs(count=16, carries=CARRIES, margin=0.25):
+    """Inputs of a DC sweep in ascending order: a pair around each carry,
+    and code centres spread over the range near both ends for the rest."""
+    centres = count - 2 * len(carries)
+    if centres < 2:
+        raise ValueError(f"{count} points leave fewer than two code centres beside {len(carries)} carries")
+    return sorted([code_centre(code) for code in sweep_codes(centres)] + carry_inputs(carries, margin))
 
 
 def from_bits(levels, threshold):

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Whole converter: power-up trim, then a 16-point DC sweep."""
+"""Whole converter: power-up trim, then a DC sweep."""
 
+import argparse
 import os
 import sys
 import time
@@ -11,11 +12,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from altasar import adcbench, codes, ngspice, trim  # noqa: E402
 
-POINTS = 16
-CHUNKS = 4
+CHUNKS = 2
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--mid-scale", action="store_true",
+                        help="after the trim search, convert only the two points a quarter LSB either side of mid-scale")
+    mid_scale = parser.parse_args().mid_scale
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/converter"))
     vdd = adcbench.corner()["vdd"]
     includes = ngspice.signoff_includes()
@@ -31,33 +35,36 @@ def main():
     def test(code, search):
         deck = adcbench.deck(f"Converter trim test, code {code}", includes, [0.0], code, search, read_at + 2.0,
                              extra=f".meas tran first find v(cmp) at={read_at:g}n")
-        decision = ngspice.run(deck, folder, f"trim{len(runs)}")["first"] > vdd / 2
+        decision = adcbench.run(deck, folder, f"trim{len(runs)}")["first"] > vdd / 2
         runs.append((code, search, decision))
         print(f"trim test {len(runs)}: code {code}, search {int(search)}, first decision {int(decision)}", flush=True)
         return decision
 
     code = trim.search(test)
-    print(f"trim code {code} after {len(runs)} tests", flush=True)
+    print(f"trim code {code} (level {trim.signed_level(code):+d}) after {len(runs)} tests", flush=True)
 
-    # Sweep code centres
-    # The points run in a few shorter decks side by side, each from reset.
-    targets = codes.sweep_codes(POINTS)
-    inputs = [codes.code_centre(target) for target in targets]
-    size = POINTS // CHUNKS
+    # Convert the sweep
+    # The points run in a few decks side by side, each from reset.
+    inputs = codes.carry_inputs((512,)) if mid_scale else codes.sweep_inputs()
+    chunks = min(CHUNKS, len(inputs))
+    parts = [inputs[chunk::chunks] for chunk in range(chunks)]
 
     def convert(chunk):
-        part = inputs[chunk * size:(chunk + 1) * size]
+        part = parts[chunk]
         place = folder / f"sweep{chunk}"
         place.mkdir(exist_ok=True)
         adcbench.link_logic(place)
         deck = adcbench.deck(f"Converter DC sweep, part {chunk}", includes, part, code, False,
-                             adcbench.valid_time_ns(size - 1) + 5.0, extra=adcbench.code_measures(size))
-        found = adcbench.read_codes(ngspice.run(deck, place, "sweep"), size, vdd)
+                             adcbench.valid_time_ns(len(part) - 1) + 5.0, extra=adcbench.code_measures(len(part)))
+        found = adcbench.read_codes(adcbench.run(deck, place, "sweep"), len(part), vdd)
         print(f"sweep part {chunk} done", flush=True)
         return found
 
-    with ThreadPoolExecutor(CHUNKS) as pool:
-        found = [result for part in pool.map(convert, range(CHUNKS)) for result in part]
+    with ThreadPoolExecutor(chunks) as pool:
+        results = list(pool.map(convert, range(chunks)))
+    found = [None] * len(inputs)
+    for chunk, part in enumerate(results):
+        found[chunk::chunks] = part
     for difference, result in zip(inputs, found):
         print(f"input {difference * 1e3:+9.3f} mV: ideal {codes.ideal_code(difference):4d}, code {result:4d}")
 

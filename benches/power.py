@@ -1,16 +1,15 @@
 #!/usr/bin/env python3
-"""Whole converter with gate-level logic: power over three conversions."""
+"""Whole converter with gate-level logic: power over one conversion."""
 
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from altasar import adcbench, codes, ngspice  # noqa: E402
 
-TARGETS = (300, 700, 512)
+TARGET = 300
 
 
 def main():
@@ -21,45 +20,40 @@ def main():
     if not (adcbench.ROOT / "build" / "rtl" / "sar_logic_gates.spice").is_file():
         raise RuntimeError("build/rtl/sar_logic_gates.spice is missing; run make synth")
 
-    # Average both supplies over the first whole conversion after reset
-    # Each conversion runs in a deck of its own, side by side, because one deck
-    # of three took over half an hour. Reset holds the sampling phase, so the
-    # first conversion switches the same charge as any later one.
-    start = adcbench.FIRST_VALID_NS - adcbench.CONVERSION_NS
-    stop = adcbench.FIRST_VALID_NS
+    # Average both supplies over one conversion period
+    # Reset holds the sampling phase, so the first conversion after reset
+    # switches the same charge as any later one. The window runs from the
+    # falling edge in its first cycle to the same edge one conversion later,
+    # so it holds every edge of a conversion at 500 kS/s once, the edge that
+    # ends the conversion and closes the samplers included. Codes 300, 512
+    # and 700 in decks of their own drew 48.41 to 48.63 uW in the run that
+    # measured 48.506 uW before this bench took one code.
+    start = adcbench.START_NS + adcbench.PERIOD_NS / 2
+    stop = start + adcbench.CONVERSION_NS
     measures = "\n".join([
         f".meas tran vdd_current avg i(vdd) from={start:g}n to={stop:g}n",
         f".meas tran vref_current avg i(vref_src) from={start:g}n to={stop:g}n",
         f".meas tran vcm_current avg i(vcm_src) from={start:g}n to={stop:g}n",
         adcbench.code_measures(1),
     ])
+    deck = adcbench.deck(f"Converter power, gate-level logic, code {TARGET}", includes, [codes.code_centre(TARGET)],
+                         0, False, stop + 5.0, logic="gates", extra=measures)
+    print(f"running one conversion at code {TARGET} with the gate netlist", flush=True)
+    values = adcbench.run(deck, folder, "power")
 
-    def convert(index):
-        target = TARGETS[index]
-        deck = adcbench.deck(f"Converter power, gate-level logic, code {target}", includes, [codes.code_centre(target)],
-                             0, False, adcbench.valid_time_ns(0) + 5.0, logic="gates", extra=measures)
-        values = ngspice.run(deck, folder / f"conversion{index}", "power")
-        print(f"conversion at code {target} done", flush=True)
-        return values
-
-    print(f"running {len(TARGETS)} conversions with the gate netlist", flush=True)
-    with ThreadPoolExecutor(len(TARGETS)) as pool:
-        runs = list(pool.map(convert, range(len(TARGETS))))
-
-    # Report codes and power
-    supply, reference, common_mode = 0.0, 0.0, 0.0
-    for target, values in zip(TARGETS, runs):
-        found = adcbench.read_codes(values, 1, vdd)[0]
-        print(f"input {codes.code_centre(target) * 1e3:+9.3f} mV: ideal {target:4d}, code {found:4d}")
-        supply += codes.supply_power([(vdd, values["vdd_current"])]) / len(TARGETS)
-        reference += codes.supply_power([(levels["vref"], values["vref_current"])]) / len(TARGETS)
-        common_mode += codes.exchanged_power(levels["vcm"], values["vcm_current"]) / len(TARGETS)
+    # Report code and power
+    found = adcbench.read_codes(values, 1, vdd)[0]
+    print(f"input {codes.code_centre(TARGET) * 1e3:+9.3f} mV: ideal {TARGET:4d}, code {found:4d}")
+    if found != TARGET:
+        raise RuntimeError(f"the conversion read {found}, not {TARGET}")
+    supply = codes.supply_power([(vdd, values["vdd_current"])])
+    reference = codes.supply_power([(levels["vref"], values["vref_current"])])
     print(f"supply_uw = {supply * 1e6:.3f}")
     print(f"reference_uw = {reference * 1e6:.3f}")
     print(f"power_uw = {(supply + reference) * 1e6:.3f}")
     # The specification's power is supply and reference; the top-plate
     # common mode also comes from the bench, so its share is printed beside.
-    print(f"vcm_uw = {common_mode * 1e6:.3f}")
+    print(f"vcm_uw = {codes.exchanged_power(levels['vcm'], values['vcm_current']) * 1e6:.3f}")
 
 
 if __name__ == "__main__":

@@ -35,13 +35,23 @@ xbuf_ren ref_en ren_s vdd 0 sg13g2_buf_4
 xtie_hi code_hi vdd 0 sg13g2_tiehi
 xtie_lo code_lo vdd 0 sg13g2_tielo
 
-* both sides, last conversion at full scale
+* DAC codes from the logic
+* While ref_en is low each bottom plate is still joined to the rail of its
+* own code, so the codes follow the logic: full scale (1023 and 1) from the
+* last conversion, then mid-scale from the falling edge of the first
+* sampling cycle.
+vdown_src down_s 0 pwl(0 {vdd} 185n {vdd} 186n 0)
+vup_src up_s 0 pwl(0 0 185n 0 186n {vdd})
+xbuf_down code_down down_s vdd 0 sg13g2_buf_4
+xbuf_up code_up up_s vdd 0 sg13g2_buf_4
+
+* both sides
 xsp vdd 0 vinp vcm topp bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpd sample_bot sample_top sampler
 xsn vdd 0 vinn vcm topn bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnd sample_bot sample_top sampler
 xdp vdd 0 vref topp bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpd
-+ code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi ref_en cdac
++ code_hi code_down code_down code_down code_down code_down code_down code_down code_down code_down ref_en cdac
 xdn vdd 0 vref topn bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnd
-+ code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo ref_en cdac
++ code_up code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_down ref_en cdac
 
 * top plates from the last sampling
 * Every switch starts open, so without this the operating point has two

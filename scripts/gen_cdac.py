@@ -15,8 +15,20 @@ def mos(name, drain, gate, source, bulk, kind, width, length=LENGTH):
             f"as={area:.4g}p ad={area:.4g}p ps={perimeter:.4g}u pd={perimeter:.4g}u")
 
 
+def fingered(name, drain, gate, source, bulk, kind, width, fingers, length=LENGTH):
+    finger = width / fingers
+    area = fingers * finger * 0.34 / 2 + finger * 0.17
+    perimeter = fingers * (finger + 0.68) / 2 + finger + 0.68
+    return (f"{name} {drain} {gate} {source} {bulk} sg13_lv_{kind} w={width:g}u l={length:g}u ng={fingers} "
+            f"as={area:.4g}p ad={area:.4g}p ps={perimeter:.4g}u pd={perimeter:.4g}u")
+
+
 def switch_width(bit, widest):
     return max(0.15, round(widest * 2 ** bit / 2 ** (BITS - 1), 3))
+
+
+def rail_width(widest):
+    return 4 * sum(switch_width(bit, widest) for bit in range(BITS))
 
 
 def netlist():
@@ -28,24 +40,34 @@ def netlist():
         "",
         f".subckt cdac vdd vss vref top {bottoms} bd {codes} ref_en",
         "",
-        "* enable inverter",
-        mos("xenb_n", "ref_en_b", "ref_en", "vss", "vss", "nmos", 0.3),
-        mos("xenb_p", "ref_en_b", "ref_en", "vdd", "vdd", "pmos", 0.6),
+        "* gated rails",
+        "* Each bit's driver is an inverter between ref_rail and gnd_rail, which",
+        "* float while ref_en is low, so the bottom plates are left to the sampler.",
+        "* A bottom plate stays joined to the rail of its code while it tracks,",
+        "* so the sampler bench drives the codes as the logic does. The header",
+        "* and footer carry the whole array's current and are four times the",
+        "* summed switch widths, so each adds about a tenth of the MSB switch's",
+        "* resistance.",
+        mos("xenb_n", "ref_en_b", "ref_en", "vss", "vss", "nmos", 1),
+        mos("xenb_p", "ref_en_b", "ref_en", "vdd", "vdd", "pmos", 2),
+        fingered("xhead", "ref_rail", "ref_en_b", "vref", "vdd", "pmos", rail_width(4), 8),
+        fingered("xfoot", "gnd_rail", "ref_en", "vss", "vss", "nmos", rail_width(2), 4),
+        "",
+        "* rail wires, estimated 10 fF each along the drivers",
+        "* The kit's series resistor sits on the vss side. On the rail side it left",
+        "* a node pair joined by 55 mohm and floating at the operating point,",
+        "* where gmin and source stepping then failed.",
+        "xref_rail_wire vss ref_rail cap_cmim w=2.6u l=2.6u",
+        "xgnd_rail_wire vss gnd_rail cap_cmim w=2.6u l=2.6u",
     ]
     for bit in reversed(range(BITS)):
         lines += ["", f"* bit {bit}, {2 ** bit} units"]
         lines += [f"xc{bit}_{unit} top b{bit} cap_cmim {UNIT}" for unit in range(2 ** bit)]
         lines += [
-            mos(f"xnand{bit}_na", f"gp{bit}", "ref_en", f"nand{bit}", "vss", "nmos", 0.3),
-            mos(f"xnand{bit}_nb", f"nand{bit}", f"d{bit}", "vss", "vss", "nmos", 0.3),
-            mos(f"xnand{bit}_pa", f"gp{bit}", "ref_en", "vdd", "vdd", "pmos", 0.3),
-            mos(f"xnand{bit}_pb", f"gp{bit}", f"d{bit}", "vdd", "vdd", "pmos", 0.3),
-            mos(f"xnor{bit}_na", f"gn{bit}", "ref_en_b", "vss", "vss", "nmos", 0.3),
-            mos(f"xnor{bit}_nb", f"gn{bit}", f"d{bit}", "vss", "vss", "nmos", 0.3),
-            mos(f"xnor{bit}_pa", f"nor{bit}", "ref_en_b", "vdd", "vdd", "pmos", 0.6),
-            mos(f"xnor{bit}_pb", f"gn{bit}", f"d{bit}", f"nor{bit}", "vdd", "pmos", 0.6),
-            mos(f"xref{bit}", f"b{bit}", f"gp{bit}", "vref", "vdd", "pmos", switch_width(bit, 4)),
-            mos(f"xgnd{bit}", f"b{bit}", f"gn{bit}", "vss", "vss", "nmos", switch_width(bit, 2)),
+            mos(f"xinv{bit}_n", f"db{bit}", f"d{bit}", "vss", "vss", "nmos", 0.3),
+            mos(f"xinv{bit}_p", f"db{bit}", f"d{bit}", "vdd", "vdd", "pmos", 0.6),
+            mos(f"xref{bit}", f"b{bit}", f"db{bit}", "ref_rail", "vdd", "pmos", switch_width(bit, 4)),
+            mos(f"xgnd{bit}", f"b{bit}", f"db{bit}", "gnd_rail", "vss", "nmos", switch_width(bit, 2)),
         ]
     lines += [
         "",

@@ -40,14 +40,20 @@ def test_read_codes_refuses_missing_bit():
 
 # Timing
 
+def test_reset_spans_one_rising_edge():
+    # the synchroniser clears on the first edge, so reset must still be low there
+    assert adcbench.FIRST_EDGE_NS + 5 < adcbench.RESET_RELEASE_NS < adcbench.FIRST_EDGE_NS + adcbench.PERIOD_NS - 5
+
+
 def test_reads_fall_inside_their_cycles():
-    # valid is high in the cycle after the 16th edge of each conversion
-    first_valid = adcbench.FIRST_EDGE_NS + 19 * adcbench.PERIOD_NS
+    # edge 0 clears the synchroniser, edges 1 and 2 release it, and valid is
+    # high in the cycle after the 16th edge of each conversion
+    first_valid = adcbench.FIRST_EDGE_NS + 18 * adcbench.PERIOD_NS
     assert first_valid < adcbench.valid_time_ns(0) < first_valid + adcbench.PERIOD_NS
     assert adcbench.valid_time_ns(2) - adcbench.valid_time_ns(0) == pytest.approx(32 * adcbench.PERIOD_NS)
 
     # the first decision is registered on the falling edge of cycle 6
-    falling = adcbench.FIRST_EDGE_NS + 9 * adcbench.PERIOD_NS + adcbench.PERIOD_NS / 2
+    falling = adcbench.FIRST_EDGE_NS + 8 * adcbench.PERIOD_NS + adcbench.PERIOD_NS / 2
     assert falling - 5 < adcbench.first_decision_ns() < falling
 
 
@@ -60,11 +66,82 @@ def test_input_levels_change_before_sampling():
     assert negative.split()[-1] == "0.600000"
 
     # the second level settles before the second conversion samples
-    second_start = adcbench.FIRST_EDGE_NS + 3 * adcbench.PERIOD_NS + adcbench.CONVERSION_NS
+    second_start = adcbench.FIRST_EDGE_NS + 2 * adcbench.PERIOD_NS + adcbench.CONVERSION_NS
     assert max(time for time, _ in pairs) < second_start - 200
+    assert min(time for time, _ in pairs[1:]) > second_start - adcbench.CONVERSION_NS + 5 * adcbench.PERIOD_NS
+
+    # one level holds from the start
+    assert adcbench.input_pwl([0.0]) == ("0 0.500000", "0 0.500000")
+    with pytest.raises(ValueError):
+        adcbench.input_pwl([])
 
 
 def test_trim_levels_bits_and_range():
     assert adcbench.trim_levels(0b10011, True, 1.0) == [1.0, 0.0, 0.0, 1.0, 1.0, 1.0]
     with pytest.raises(ValueError):
         adcbench.trim_levels(32, False, 1.0)
+
+
+# Decks
+
+@pytest.fixture
+def corner(monkeypatch, tmp_path):
+    for name, value in (("VDD", "1.2"), ("VREF", "1.0"), ("VCM", "0.6")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+
+
+def test_rtl_deck_drives_controls_through_inverters(corner):
+    text = adcbench.deck("t", "", [0.1], 5, True, 1000.0)
+    lines = text.splitlines()
+
+    # each control is complemented, bridged, then inverted onto its pin
+    assert sum(line.endswith("sg13g2_inv_2") for line in lines) == 24
+    assert "alatch_clk_inv latch_clk_d latch_clk_b complement" in lines
+    assert "alatch_clk_bridge [latch_clk_b] [latch_clk_a] to_analog" in lines
+    assert "xlatch_clk_out latch_clk latch_clk_a vdd_bench 0 sg13g2_inv_2" in lines
+    assert "xdac_n0_out dn0 dac_n0_a vdd_bench 0 sg13g2_inv_2" in lines
+    assert ".model to_analog dac_bridge out_low=0 out_high=1.2" in lines
+
+    # the samplers close under reset, the other controls only follow the logic
+    assert "areset rst_n_d reset_d complement" in lines
+    assert "asample_bot_inv [sample_bot_d reset_d] sample_bot_b complement_or" in lines
+    assert "aref_en_inv ref_en_d ref_en_b complement" in lines
+
+    # static trim through the source resistance, code 5 with search high
+    assert "rtrim0 trim0_s trim0 1000" in lines
+    assert [line.split()[-1] for line in lines if line.startswith("vtrim")] == ["0", "0", "1.2", "0", "1.2", "1.2"]
+    assert not any("_buf" in line and "trim" in line for line in lines)
+    assert ".tran 1n 1000n 0 5n" in lines
+
+
+def test_gate_deck_has_no_cosim(corner):
+    text = adcbench.deck("t", "", [0.1], 0, False, 1000.0, logic="gates")
+    assert "d_cosim" not in text and "sg13g2_inv_2" not in text
+    assert "xlogic clk rst_n cmp sample_top sample_bot ref_en dp9 dp8" in text
+    assert "xclk_buf clk clk_pad vdd_bench 0 sg13g2_buf_4" in text
+    assert ".tran 1n 1000n 0 2n" in text.splitlines()
+    with pytest.raises(ValueError):
+        adcbench.deck("t", "", [0.1], 0, False, 1000.0, logic="verilog")
+
+
+# Operating point
+
+GOOD_LOG = """Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+
+Initial Transient Solution
+--------------------------
+"""
+
+
+def test_operating_point_passes_when_converged():
+    adcbench.check_operating_point(GOOD_LOG)
+
+
+def test_operating_point_fallback_fails():
+    fallback = GOOD_LOG.replace("Dynamic gmin stepping completed", "Warning: source stepping failed\nNote: Transient op started")
+    with pytest.raises(RuntimeError, match="did not converge"):
+        adcbench.check_operating_point(fallback)
+    with pytest.raises(RuntimeError, match="no initial"):
+        adcbench.check_operating_point("Note: Starting dynamic gmin stepping\n")

@@ -28,6 +28,46 @@ def test_sweep_reaches_both_ends():
     assert points == sorted(set(points))
 
 
+def test_transition_sits_between_codes():
+    assert codes.transition(512) == 0.0
+    assert codes.transition(1) == pytest.approx(-1.0 + 1.953125e-3)
+    assert codes.ideal_code(codes.transition(300)) == 300
+    assert codes.ideal_code(codes.transition(300) - 1e-9) == 299
+    for code in (0, 1024, -3):
+        with pytest.raises(ValueError):
+            codes.transition(code)
+
+
+def test_carry_points_a_quarter_lsb_either_side():
+    below, above = codes.carry_inputs((512,))
+    assert below == pytest.approx(-0.48828125e-3, abs=1e-12)
+    assert above == pytest.approx(0.48828125e-3, abs=1e-12)
+    assert [codes.ideal_code(value) for value in codes.carry_inputs()] == [255, 256, 511, 512, 767, 768]
+
+
+def test_sweep_holds_carries_and_both_ends():
+    inputs = codes.sweep_inputs()
+    assert len(inputs) == 16 and inputs == sorted(inputs)
+    ideal = [codes.ideal_code(value) for value in inputs]
+    assert ideal[0] == 3 and ideal[-1] == 1020
+    for carry in codes.CARRIES:
+        assert ideal.count(carry - 1) == 1 and ideal.count(carry) == 1
+
+    # ten code centres, and six points a quarter LSB from a transition
+    fractions = sorted(round((value + 1.0) / codes.LSB % 1, 9) for value in inputs)
+    assert fractions == [0.25] * 3 + [0.5] * 10 + [0.75] * 3
+
+
+def test_sweep_refuses_garbled_settings():
+    for margin in (0.0, 0.5, -0.25, math.nan):
+        with pytest.raises(ValueError):
+            codes.sweep_inputs(margin=margin)
+    with pytest.raises(ValueError):
+        codes.sweep_inputs(count=7)
+    with pytest.raises(ValueError):
+        codes.sweep_inputs(carries=(512, 1024))
+
+
 def test_bits_read_msb_first():
     assert codes.from_bits([1.2] + [0.0] * 9, 0.6) == 512
     assert codes.from_bits([0.0] * 9 + [1.2], 0.6) == 1
@@ -45,6 +85,15 @@ def test_worst_error_in_both_orders():
     assert codes.worst_error([98, 901], inputs) == 2
     with pytest.raises(ValueError):
         codes.worst_error([100], inputs)
+
+
+def test_worst_error_at_a_carry_in_both_orders():
+    inputs = codes.carry_inputs((512,))
+    assert codes.worst_error([511, 512], inputs) == 0
+    assert codes.worst_error([512, 512], inputs) == 1
+    assert codes.worst_error([511, 511], inputs) == 1
+    assert codes.worst_error([509, 512], inputs) == 2
+    assert codes.worst_error([511, 514], inputs) == 2
 
 
 def test_supply_power_signs_and_sum():
