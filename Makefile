@@ -4,11 +4,12 @@ PYTHON ?= python3
 GMID := build/gmid
 CONFIG := signoff/sar_adc.toml
 
-.PHONY: all setup gmid cdac preamp-sizing test converter-tt clean
+.PHONY: all setup gmid cdac preamp-sizing layout test converter-tt clean
 
 all: gmid cdac cosim synth
 
 include rtl/logic.mk
+include benches/runs.mk
 
 # Python packages
 setup:
@@ -30,6 +31,19 @@ cdac:
 	$(PYTHON) scripts/gen_cdac.py build/cdac.spice
 	cmp build/cdac.spice spice/cdac.spice
 
+# Comparator core layout
+# Magic leaves EXTBlock off the rppd bodies, so it is added to the GDS.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/comparator.gds
+
+build/layout/comparator.gds: layout/comparator.tcl layout/extblock.py
+	@mkdir -p build/layout
+	rm -f build/layout/magic.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/comparator.tcl > magic.log 2>&1 < /dev/null
+	$(PYTHON_EXE) layout/extblock.py build/layout/magic.gds $@
+
 # Unit tests, then the sign-off run
 test: all
 	$(PYTHON) -m pytest -v
@@ -41,3 +55,9 @@ converter-tt: all
 
 clean:
 	rm -rf build
+
+# Latch-up and wide-metal rules on the comparator core
+.PHONY: kit-rules
+
+kit-rules: layout
+	$(PYTHON_EXE) scripts/kit_rules.py build/layout/comparator.gds comparator
