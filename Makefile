@@ -45,8 +45,10 @@ build/layout/comparator.gds: layout/comparator.tcl layout/extblock.py
 	$(PYTHON_EXE) layout/extblock.py build/layout/magic.gds $@
 
 # Unit tests, then the sign-off run
-test: all
+test: all layout
 	$(PYTHON) -m pytest -v
+	$(PYTHON_EXE) scripts/kit_rules.py build/layout/comparator.gds comparator
+	signoff run signoff/comparator.toml
 	signoff run $(CONFIG)
 
 # Whole converter at the typical corner, with its codes

@@ -86,7 +86,6 @@ def deck(title, includes, differences, trim_code, trim_search, stop_ns, logic="r
         title,
         includes,
         f".include {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
-        f".include {ROOT}/spice/comparator.spice",
         f".include {ROOT}/spice/sar_adc.spice",
         "",
         "* A 1 Tohm shunt on every node (1 pA at 1 V) lets the operating point",

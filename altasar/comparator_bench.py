@@ -19,7 +19,7 @@ FIRST_EDGE = 100e-9
 READ_AFTER = 55e-9
 STEP = 2e-9
 MAX_STEP = 10e-9
-RERUN_RELTOL = 5e-5
+RERUN_OPTIONS = (".option reltol=5e-5", ".option trtol=1")
 TRUNCATION = 7
 
 
@@ -66,7 +66,7 @@ class Bench:
         self.vdd = setting("VDD")
         self.vcm = setting("VCM")
         self.includes = ngspice.signoff_includes()
-        self.includes += f'.include "{ROOT / "spice" / "comparator.spice"}"\n.include "{os.path.expandvars(STDCELLS)}"\n'
+        self.includes += f'.include "{os.path.expandvars(STDCELLS)}"\n'
         self.temperature = None
         self.runs = 0
         self.reruns = 0
@@ -128,18 +128,20 @@ class Bench:
         """Decisions of one transient, True where the input lies above the threshold."""
         self.runs += 1
         deck, stem = self.deck(slots), f"core_{self.runs:02d}_{label}"
-        try:
-            found = ngspice.run(deck, self.folder, stem)
-        except ngspice.SimulationError as error:
-            # Rerun a stopped deck once with a tighter tolerance, which takes
-            # the solver along another path. Near the threshold the latch
-            # regenerates slowly, and about one deck in a hundred stopped on
-            # 'timestep too small' there, each time at a different node.
-            if "timestep too small" not in str(error).lower():
-                raise
-            self.reruns += 1
-            found = ngspice.run(deck.replace("\n.tran ", f"\n.option reltol={RERUN_RELTOL:g}\n.tran ", 1),
-                                self.folder, stem + "_rerun")
+
+        # Rerun a stopped deck with tighter tolerances
+        # Each takes the solver along another path. Near the threshold the
+        # latch regenerates slowly, and about one deck in a hundred stopped on
+        # 'timestep too small' there, each time at a different node.
+        for attempt, option in enumerate(("", *RERUN_OPTIONS)):
+            try:
+                found = ngspice.run(deck.replace("\n.tran ", f"\n{option}\n.tran ", 1) if option else deck,
+                                    self.folder, stem + (f"_rerun{attempt}" if attempt else ""))
+                break
+            except ngspice.SimulationError as error:
+                if "timestep too small" not in str(error).lower() or attempt == len(RERUN_OPTIONS):
+                    raise
+                self.reruns += 1
 
         # same mismatch draw in every run at one temperature
         # The bias generator's reference voltage at the operating point
@@ -161,6 +163,7 @@ class Bench:
         """Input-referred comparator noise from the noise testbench's .noise estimate."""
         deck = (ROOT / "benches" / "noise.sp").read_text().split("\n", 1)[1]
         deck = deck.replace(".include ../spice/comparator.spice", "")
+        deck = deck.replace(".include ../spice/latch.spice", f'.include "{ROOT / "spice" / "latch.spice"}"')
         found = ngspice.run("Comparator noise for the trim testbench\n" + self.includes + deck, self.folder, "core_noise")
         if "input_noise_mv" not in found:
             raise ngspice.SimulationError("the noise run printed no input_noise_mv")

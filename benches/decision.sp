@@ -11,11 +11,14 @@ rref vref_s vref 100
 vclk_src clk_s 0 pulse(0 {vdd} 20n 1n 1n 61.5n 125n)
 rclk clk_s clk 100
 
-* inputs through 1 kohm, -1 mV for the first decision, then +1 mV
+* inputs through 1 kohm, 1 mV under the threshold for the first decision,
+* then 1 mV over it
 * The input moves 62 ns before the second clock edge, the time the
-* converter leaves the DAC and preamp to settle.
-vinp_src inp_s 0 pwl(0 {vcm-0.5m} 83n {vcm-0.5m} 84n {vcm+0.5m})
-vinn_src inn_s 0 pwl(0 {vcm+0.5m} 83n {vcm+0.5m} 84n {vcm-0.5m})
+* converter leaves the DAC and preamp to settle. The bench's command sets
+* threshold to the core's own, bisected as a first decision after idle.
+.param threshold=0
+vinp_src inp_s 0 pwl(0 {vcm+(threshold-1m)/2} 83n {vcm+(threshold-1m)/2} 84n {vcm+(threshold+1m)/2})
+vinn_src inn_s 0 pwl(0 {vcm-(threshold-1m)/2} 83n {vcm-(threshold-1m)/2} 84n {vcm-(threshold+1m)/2})
 rinp inp_s inp 1k
 rinn inn_s inn 1k
 

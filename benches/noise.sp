@@ -6,6 +6,7 @@ Comparator input-referred noise
 * the latch's integration window and divided by the same gain.
 
 .include ../spice/comparator.spice
+.include ../spice/latch.spice
 
 * supplies and references through 100 ohm
 vdd vdd 0 {vdd}

@@ -26,20 +26,30 @@ rinn innsrc inn 1k
 vsup vdd 0 {vdd}
 .option method=gear reltol=1e-4
 
+* one tail unit outside the core, for the saturation voltage
+* The extracted core's devices carry no names to probe, so a unit with the
+* same gate and its drain set to the tail's voltage stands in.
+vprobe_d probe_d 0 0
+xprobe probe_d vbt 0 0 sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * start every operating point from a decided latch
 * With clk high and a small input, the solver otherwise lands on the
 * latch's metastable point at ss_cold.
 .nodeset v(xcmp.xlatch.on)={vdd} v(xcmp.xlatch.op)=0
 
 .control
-save all @n.xcmp.xpreamp.xmt1.nsg13_lv_nmos[vdss] @n.xcmp.xpreamp.xmt1.nsg13_lv_nmos[ids]
+save all @n.xprobe.nsg13_lv_nmos[vdss] @n.xprobe.nsg13_lv_nmos[ids]
 
 * operating point, latch in reset
 op
-let out_cm_v = (v(xcmp.amp_p) + v(xcmp.amp_n))/2
-let tail_ua = 16e6*@n.xcmp.xpreamp.xmt1.nsg13_lv_nmos[ids]
 let tail_v = v(xcmp.xpreamp.tail)
-let headroom_v = v(xcmp.xpreamp.tail) - @n.xcmp.xpreamp.xmt1.nsg13_lv_nmos[vdss]
+set tail_v = $&tail_v
+alter vprobe_d dc = $tail_v
+op
+let out_cm_v = (v(xcmp.amp_p) + v(xcmp.amp_n))/2
+let tail_ua = 16e6*@n.xprobe.nsg13_lv_nmos[ids]
+let headroom_v = v(xcmp.xpreamp.tail) - @n.xprobe.nsg13_lv_nmos[vdss]
+let tail_v = v(xcmp.xpreamp.tail)
 print out_cm_v tail_ua tail_v headroom_v
 let supply = v(vdd)
 set supply = $&supply

@@ -27,15 +27,20 @@ xbias vdd 0 vbn vbt bias
 * of 0.25 LSB of the other sign 3 ns after the falling clock edge, as the
 * DAC does. Copies b hold that residue from the start, so the
 * difference between a and b at the second edge is the recovery error.
+* The residues are taken from the core's own threshold, which the bench's
+* command bisects as a first decision after idle and sets here.
+.param threshold=0
 .param residue = {0.25*1.953125m}
-vap1 ap1_s 0 pwl(0 {vcm+0.5} 164.5n {vcm+0.5} 167.5n {vcm-residue/2})
-van1 an1_s 0 pwl(0 {vcm-0.5} 164.5n {vcm-0.5} 167.5n {vcm+residue/2})
-vap2 ap2_s 0 pwl(0 {vcm-0.5} 164.5n {vcm-0.5} 167.5n {vcm+residue/2})
-van2 an2_s 0 pwl(0 {vcm+0.5} 164.5n {vcm+0.5} 167.5n {vcm-residue/2})
-vbp1 bp1_s 0 {vcm-residue/2}
-vbn1 bn1_s 0 {vcm+residue/2}
-vbp2 bp2_s 0 {vcm+residue/2}
-vbn2 bn2_s 0 {vcm-residue/2}
+.param low = {threshold-residue}
+.param high = {threshold+residue}
+vap1 ap1_s 0 pwl(0 {vcm+0.5} 164.5n {vcm+0.5} 167.5n {vcm+low/2})
+van1 an1_s 0 pwl(0 {vcm-0.5} 164.5n {vcm-0.5} 167.5n {vcm-low/2})
+vap2 ap2_s 0 pwl(0 {vcm-0.5} 164.5n {vcm-0.5} 167.5n {vcm+high/2})
+van2 an2_s 0 pwl(0 {vcm+0.5} 164.5n {vcm+0.5} 167.5n {vcm-high/2})
+vbp1 bp1_s 0 {vcm+low/2}
+vbn1 bn1_s 0 {vcm-low/2}
+vbp2 bp2_s 0 {vcm+high/2}
+vbn2 bn2_s 0 {vcm-high/2}
 rap1 ap1_s ap1 500
 ran1 an1_s an1 500
 rap2 ap2_s ap2 500

@@ -7,19 +7,20 @@ RUNS := build/runs
 .PHONY: trim-samples trim-curve-samples trim-drift crossings
 
 # Trim search on 50 mismatch samples a corner
-trim-samples:
+trim-samples: layout
 	signoff sim $(CONFIG) trim --corner tt,ss_cold,ff_hot --samples 50 --out $(RUNS)/trim_samples
 
 # Trim curve on 3 mismatch samples a corner
-trim-curve-samples:
+trim-curve-samples: layout
 	signoff sim $(CONFIG) trim_curve --corner tt,ss_cold,ff_hot --samples 3 --out $(RUNS)/trim_curve_samples
 
 # Trim at 27 C, residual at -40 and 125 C with the same code
-trim-drift:
+trim-drift: layout
 	signoff sim $(CONFIG) trim_drift --corner tt --samples 10 --out $(RUNS)/trim_drift
 
 # Shortest bench of each block at the crossings of the ranges
 CROSSINGS := ss_cold_bcs,ff_hot_low,ff_hot_wcs,sf_cold,fs_hot
-crossings:
+crossings: layout
 	signoff sim benches/crossings.toml sampler preamp decision noise startup top_hold recovery trim_curve \
 		--corner $(CROSSINGS) --out $(RUNS)/crossings
+	signoff sim benches/crossings.toml converter --corner ff_hot_low --out $(RUNS)/crossings_converter

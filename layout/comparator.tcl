@@ -318,8 +318,8 @@ device p03 sg13_lv_pmos 0.3 0.13
 device long_p sg13_lv_pmos 8 4
 device diode sg13_lv_nmos 0.3 1
 device sink sg13_lv_nmos 1 20
-foreach bit {0 1 2 3 h} length {5 2.5 1.25 0.625 10} { device cascode$bit sg13_lv_nmos 0.15 $length }
-set loads [magic::gencell_makecell sg13g2::rppd w 0.5 l 152 nx 2 bar 0 viagl 100]
+foreach bit {0 1 2 3 h} width {0.15 0.15 0.15 0.3 0.15} length {2.5 1.25 0.625 0.625 5} { device cascode$bit sg13_lv_nmos $width $length }
+set loads [magic::gencell_makecell sg13g2::rppd w 0.5 l 76 nx 2 bar 0 viagl 100]
 
 # Start the cell
 cellname create comparator
@@ -362,8 +362,8 @@ set cascodes {}
 foreach side {a b} {
     set row {}
     foreach bit {3 2 1 0 h} {
-        set stay [expr {$side eq "a" ? "amp_p" : "amp_n"}]
-        set leave [expr {$side eq "a" ? "amp_n" : "amp_p"}]
+        set stay [expr {$side eq "a" ? "tap_p" : "tap_n"}]
+        set leave [expr {$side eq "a" ? "tap_n" : "tap_p"}]
         lappend row [list cascode$bit $stay stay_$side$bit sink_$side$bit] [list cascode$bit $leave leave_$side$bit sink_$side$bit]
     }
     lappend cascodes $row
@@ -429,36 +429,40 @@ set a {long_p sense mirror vdd}
 set b {long_p mirror mirror vdd}
 set d {long_p sense sense vdd}
 set top [rows $x $top [list $a $b $a $b $b $a $b $a] [list $b $a $b $a $a $b $a $b] \
-    [list $d $d {long_p cascode sense vdd} {long_p gate_rail sense vdd} $d $d]]
+    [list $d $d {long_p cascode sense vdd} {long_p gate_rail sense vdd} {long_p cascode sense vdd} $d $d]]
 
-# Place the preamp loads side by side in one guard ring
-# Their outputs are at the top, beside the pair, and their tracks stay
-# left of the rows.
+# Place the preamp loads, two halves a side, in two guard rings
+# The outputs are at the top, beside the pair, the taps where the halves
+# meet, and vdd at the bottom. Their tracks stay left of the rows.
 set rx 2
-set head [expr {152/2.0 + 0.24}]
+set head [expr {76/2.0 + 0.24}]
 set ry [expr {$outputs + 0.5 - $head}]
-box values 0 0 0 0
-getcell $loads child 0 0 parent $rx $ry
+set ry2 [expr {$ry - 2*$head - 4}]
+foreach y [list $ry $ry2] {
+    box values 0 0 0 0
+    getcell $loads child 0 0 parent $rx $y
+    tap vss [expr {$rx-1.3}] $y metal3
+}
 stub amp_p [expr {$rx-0.49}] [expr {$ry+$head}] [expr {$ry+$head+0.6}]
 stub amp_n [expr {$rx+0.49}] [expr {$ry+$head}] [expr {$ry+$head+1.4}]
-rect metal2 [expr {$rx-0.49}] [expr {$ry-$head-0.185}] [expr {$rx+0.49}] [expr {$ry-$head+0.185}]
-rect metal2 [expr {$rx-0.59}] [expr {$ry-$head}] [expr {$rx-0.39}] [expr {$ry-$head+1.5}]
-tap vdd [expr {$rx-0.49}] [expr {$ry-$head+1.5}]
-tap vss [expr {$rx-1.3}] $ry metal3
+set meet [expr {($ry - $head + $ry2 + $head)/2}]
+foreach net {tap_p tap_n} bx [list [expr {$rx-0.49}] [expr {$rx+0.49}]] lift {0.45 -0.45} {
+    rect metal2 [expr {$bx-0.1}] [expr {$ry2+$head}] [expr {$bx+0.1}] [expr {$ry-$head}]
+    tap $net $bx [expr {$meet+$lift}]
+}
+rect metal2 [expr {$rx-0.49}] [expr {$ry2-$head-0.185}] [expr {$rx+0.49}] [expr {$ry2-$head+0.185}]
+rect metal2 [expr {$rx-0.59}] [expr {$ry2-$head}] [expr {$rx-0.39}] [expr {$ry2-$head+1.5}]
+tap vdd [expr {$rx-0.49}] [expr {$ry2-$head+1.5}]
 
 # Place the reference divider left of the loads, at the bottom
 # Its taps on Metal5 keep clear of the loads' and the capacitors' own.
 set cy [expr {$top + 75}]
-resistor -12 $cy 1 561.7 4 vss tap_low
-resistor -20 $cy 1 27.1 1 tap_low tap_high
-resistor -28 $cy 1 370.7 3 tap_high vref
+resistor -12 $cy 1 561.45 4 vss tap_low
+resistor -20 $cy 1 27.6 1 tap_low tap_high
+resistor -28 $cy 1 370.45 3 tap_high vref
 
-# Place the sink and gate rail capacitors in a column right of the cascodes
-set cy [expr {$outputs - 8}]
-foreach {net w} {gate_rail 11.5 sink_a3 7.3 sink_b3 7.3 sink_a2 5.1 sink_b2 5.1 sink_a1 3.6 sink_b1 3.6 sink_a0 2.6 sink_b0 2.6 sink_ah 2.6 sink_bh 2.6} {
-    capacitor $net $w 75 $cy
-    set cy [expr {$cy - $w - 6}]
-}
+# Place the gate rail capacitor right of the cascodes
+capacitor gate_rail 11.5 75 [expr {$outputs - 8}]
 
 # Connect the blocks
 # The preamp outputs run on the latch's axis, 1.5 um apart, between the

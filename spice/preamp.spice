@@ -10,7 +10,7 @@
 * The loads are drawn at 78 kohm, 5 % above the table value, which puts the
 * gain at tt on 4.0 in the preamp check.
 
-.subckt preamp vdd vss inp inn outp outn vbt
+.subckt preamp vdd vss inp inn outp outn tapp tapn vbt
 
 * input pair, 4 x 2/4 um a side in common-centroid order (WL for 0.97 mV)
 xm1a outn inp tail vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -22,16 +22,21 @@ xm2d outp inn tail vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68
 xm1c outn inp tail vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm1d outn inp tail vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* loads, 78 kohm for a gain of 4
-xrp vdd outp vss rppd w=0.5u l=152u
-xrn vdd outn vss rppd w=0.5u l=152u
+* loads, 78 kohm for a gain of 4, tapped at the middle
+* The trim DAC feeds the taps, which swing half as far as the outputs. On
+* the extracted core, a full-scale decision moved the DAC's sink nodes
+* through its cascodes when it fed the outputs, and their wiring gave
+* back 0.31 LSB at the next decision.
+xrp_top vdd tapp vss rppd w=0.5u l=76u
+xrp_bottom tapp outp vss rppd w=0.5u l=76u
+xrn_top vdd tapn vss rppd w=0.5u l=76u
+xrn_bottom tapn outn vss rppd w=0.5u l=76u
 
 * output clamp
 * A full-scale first decision steers the whole tail into one load and
 * dropped that output to 0.33 V at ff_hot, which crushed the trim DAC's
-* cascodes and left 0.39 LSB of error at the next decision. The diodes
-* hold the outputs within a threshold of each other, about 0.4 V, and
-* sit off near balance.
+* cascodes. The diodes hold the outputs within a threshold of each other,
+* about 0.4 V, and sit off near balance.
 xclamp_p outp outp outn vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xclamp_n outn outn outp vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

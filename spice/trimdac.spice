@@ -2,16 +2,16 @@
 
 .subckt trimdac vdd vss vref vbt outp outn trim4 trim3 trim2 trim1 trim0 trim_search
 
-* reference divider, taps 28.5 mV apart around 0.6 V
-* About 4 uA from vref. Lengths put the taps at 0.586 and 0.614 of vref
-* with the contact heads included. The spacing centres the step between
-* its corners, 0.70 mV at ss_cold and 0.83 mV at ff_hot.
-xrtop vref tap_high vss rppd w=1u l=370.7u
-xrmid tap_high tap_low vss rppd w=1u l=27.1u
-xrbot tap_low vss vss rppd w=1u l=561.7u
+* reference divider, taps 29 mV apart around 0.6 V
+* About 4 uA from vref. Lengths put the taps at 0.5855 and 0.6145 of vref
+* with the contact heads included. The spacing centres the extracted
+* core's step between its corners.
+xrtop vref tap_high vss rppd w=1u l=370.45u
+xrmid tap_high tap_low vss rppd w=1u l=27.6u
+xrbot tap_low vss vss rppd w=1u l=561.45u
 
 * replica of the preamp input pair, same units and tail
-* The high tap side draws delta = gm x 28.5 mV more than the low side.
+* The high tap side draws delta = gm x 29 mV more than the low side.
 xra1 sense tap_high replica_tail vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xra2 sense tap_high replica_tail vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrb1 mirror tap_low replica_tail vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -65,8 +65,9 @@ xpd2 sense sense vdd vdd sg13_lv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=1
 xpd3 sense sense vdd vdd sg13_lv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xpd4 sense sense vdd vdd sg13_lv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* delta / 4 into the unit diode
-xpo cascode sense vdd vdd sg13_lv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* delta / 2 into the unit diode
+xpo1 cascode sense vdd vdd sg13_lv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xpo2 cascode sense vdd vdd sg13_lv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * cascode bias, two diodes at ten units each
 * The sinks lose about 15 % of their current per 0.6 V of drain voltage
@@ -75,11 +76,11 @@ xpo cascode sense vdd vdd sg13_lv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=
 xcd1 cascode cascode unit_gate vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcd2 cascode cascode unit_gate vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* unit diode, twenty units, so one unit carries delta / 80
+* unit diode, twenty units, so one unit carries delta / 40
 * Every unit of a group steers between the outputs, so moving one unit
-* moves the difference current by two units, and one trim step is
-* 2 x delta / 80 / gm = 0.71 mV at the input.
-* Units are w=1u l=20u, for about 2 % current mismatch at 22 nA.
+* moves the difference current by two units. The taps see half the load,
+* so one trim step is 2 x delta / 40 / gm / 2 = 0.73 mV at the input.
+* Units are w=1u l=20u, for about 2 % current mismatch at 44 nA.
 xnd1 unit_gate unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnd2 unit_gate unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnd3 unit_gate unit_gate vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -148,28 +149,13 @@ xsign_bp sign_b trim4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps
 xsign_n sign sign_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsign_p sign sign_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* sink drain capacitors, scaled with the group
-* Each takes the sinks' noise above a few MHz to ground before the
-* cascodes pass it to the outputs. Without them the sinks added 0.19 mV
-* rms to the comparator's input noise at tt.
-xcs_a0 sink_a0 vss cap_cmim w=2.6u l=2.6u
-xcs_b0 sink_b0 vss cap_cmim w=2.6u l=2.6u
-xcs_a1 sink_a1 vss cap_cmim w=3.6u l=3.6u
-xcs_b1 sink_b1 vss cap_cmim w=3.6u l=3.6u
-xcs_a2 sink_a2 vss cap_cmim w=5.1u l=5.1u
-xcs_b2 sink_b2 vss cap_cmim w=5.1u l=5.1u
-xcs_a3 sink_a3 vss cap_cmim w=7.3u l=7.3u
-xcs_b3 sink_b3 vss cap_cmim w=7.3u l=7.3u
-xcs_ah sink_ah vss cap_cmim w=2.6u l=2.6u
-xcs_bh sink_bh vss cap_cmim w=2.6u l=2.6u
-
 * gate rail for the steering cells
 * A copy of the cascode rail on its own branch. A code change takes the
 * charge of the steering gates from it, and when that came from the
 * cascode rail itself, the unit diode gate moved and every sink was 5 %
-* low for microseconds. Four units at five times the unit density put it
-* about 55 mV above the cascode rail, which moves every sink by the same
-* 1.5 %.
+* low for microseconds. Four units at two and a half times the unit
+* density put it about 35 mV above the cascode rail, which moves every
+* sink by the same 1 %.
 xpg gate_rail sense vdd vdd sg13_lv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xgd1 gate_rail gate_rail rail_low vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xgd2 gate_rail gate_rail rail_low vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -180,19 +166,20 @@ xgu4 rail_low rail_low vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68
 xgate_rail_cap gate_rail vss cap_cmim w=11.5u l=11.5u
 
 * steering cells
-* Each group's sink feeds a pair of cascodes, one drain on each output,
+* Each group's sink feeds a pair of cascodes, one drain on each output tap,
 * and its gates steer the current. The outputs always carry the same
 * drains, on or off, so the latch's kick meets the same capacitance
 * whatever the code. Lengths follow the group's current, so the
 * conducting cascode runs at the density of the cascode diodes. They are
-* as narrow as the kit allows, because at 0.3 um wide the longer ones
-* moved the threshold by up to 0.04 mV for each group that the code
-* steered, through their channel charge under the latch's kick.
+* as narrow as the kit allows, short of the eight-unit pair, because at
+* 0.3 um wide the longer ones moved the threshold by up to 0.04 mV for each
+* group that the code steered, through their channel charge under the
+* latch's kick.
 * The gates swing between vss and the gate rail, driven by a nand and an
 * inverter on that rail, with their wells on it too.
 * group a0
-xka0p outp stay_a0 sink_a0 vss sg13_lv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xka0n outn leave_a0 sink_a0 vss sg13_lv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xka0p outp stay_a0 sink_a0 vss sg13_lv_nmos w=0.15u l=2.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xka0n outn leave_a0 sink_a0 vss sg13_lv_nmos w=0.15u l=2.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xsa0_pa stay_a0 trim0 gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsa0_pb stay_a0 sign_b gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsa0_na stay_a0 trim0 stay_a0_mid vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -200,8 +187,8 @@ xsa0_nb stay_a0_mid sign_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.10
 xla0_p leave_a0 stay_a0 gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xla0_n leave_a0 stay_a0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * group b0
-xkb0n outn stay_b0 sink_b0 vss sg13_lv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkb0p outp leave_b0 sink_b0 vss sg13_lv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkb0n outn stay_b0 sink_b0 vss sg13_lv_nmos w=0.15u l=2.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkb0p outp leave_b0 sink_b0 vss sg13_lv_nmos w=0.15u l=2.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xsb0_pa stay_b0 trim0 gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsb0_pb stay_b0 sign gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsb0_na stay_b0 trim0 stay_b0_mid vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -209,8 +196,8 @@ xsb0_nb stay_b0_mid sign vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p
 xlb0_p leave_b0 stay_b0 gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xlb0_n leave_b0 stay_b0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * group a1
-xka1p outp stay_a1 sink_a1 vss sg13_lv_nmos w=0.15u l=2.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xka1n outn leave_a1 sink_a1 vss sg13_lv_nmos w=0.15u l=2.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xka1p outp stay_a1 sink_a1 vss sg13_lv_nmos w=0.15u l=1.25u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xka1n outn leave_a1 sink_a1 vss sg13_lv_nmos w=0.15u l=1.25u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xsa1_pa stay_a1 trim1 gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsa1_pb stay_a1 sign_b gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsa1_na stay_a1 trim1 stay_a1_mid vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -218,8 +205,8 @@ xsa1_nb stay_a1_mid sign_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.10
 xla1_p leave_a1 stay_a1 gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xla1_n leave_a1 stay_a1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * group b1
-xkb1n outn stay_b1 sink_b1 vss sg13_lv_nmos w=0.15u l=2.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkb1p outp leave_b1 sink_b1 vss sg13_lv_nmos w=0.15u l=2.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkb1n outn stay_b1 sink_b1 vss sg13_lv_nmos w=0.15u l=1.25u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkb1p outp leave_b1 sink_b1 vss sg13_lv_nmos w=0.15u l=1.25u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xsb1_pa stay_b1 trim1 gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsb1_pb stay_b1 sign gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsb1_na stay_b1 trim1 stay_b1_mid vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -227,8 +214,8 @@ xsb1_nb stay_b1_mid sign vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p
 xlb1_p leave_b1 stay_b1 gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xlb1_n leave_b1 stay_b1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * group a2
-xka2p outp stay_a2 sink_a2 vss sg13_lv_nmos w=0.15u l=1.25u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xka2n outn leave_a2 sink_a2 vss sg13_lv_nmos w=0.15u l=1.25u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xka2p outp stay_a2 sink_a2 vss sg13_lv_nmos w=0.15u l=0.625u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xka2n outn leave_a2 sink_a2 vss sg13_lv_nmos w=0.15u l=0.625u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xsa2_pa stay_a2 trim2 gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsa2_pb stay_a2 sign_b gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsa2_na stay_a2 trim2 stay_a2_mid vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -236,8 +223,8 @@ xsa2_nb stay_a2_mid sign_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.10
 xla2_p leave_a2 stay_a2 gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xla2_n leave_a2 stay_a2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * group b2
-xkb2n outn stay_b2 sink_b2 vss sg13_lv_nmos w=0.15u l=1.25u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkb2p outp leave_b2 sink_b2 vss sg13_lv_nmos w=0.15u l=1.25u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkb2n outn stay_b2 sink_b2 vss sg13_lv_nmos w=0.15u l=0.625u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkb2p outp leave_b2 sink_b2 vss sg13_lv_nmos w=0.15u l=0.625u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xsb2_pa stay_b2 trim2 gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsb2_pb stay_b2 sign gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsb2_na stay_b2 trim2 stay_b2_mid vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -245,8 +232,8 @@ xsb2_nb stay_b2_mid sign vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p
 xlb2_p leave_b2 stay_b2 gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xlb2_n leave_b2 stay_b2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * group a3
-xka3p outp stay_a3 sink_a3 vss sg13_lv_nmos w=0.15u l=0.625u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xka3n outn leave_a3 sink_a3 vss sg13_lv_nmos w=0.15u l=0.625u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xka3p outp stay_a3 sink_a3 vss sg13_lv_nmos w=0.3u l=0.625u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xka3n outn leave_a3 sink_a3 vss sg13_lv_nmos w=0.3u l=0.625u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsa3_pa stay_a3 trim3 gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsa3_pb stay_a3 sign_b gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsa3_na stay_a3 trim3 stay_a3_mid vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -254,8 +241,8 @@ xsa3_nb stay_a3_mid sign_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.10
 xla3_p leave_a3 stay_a3 gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xla3_n leave_a3 stay_a3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * group b3
-xkb3n outn stay_b3 sink_b3 vss sg13_lv_nmos w=0.15u l=0.625u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkb3p outp leave_b3 sink_b3 vss sg13_lv_nmos w=0.15u l=0.625u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkb3n outn stay_b3 sink_b3 vss sg13_lv_nmos w=0.3u l=0.625u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xkb3p outp leave_b3 sink_b3 vss sg13_lv_nmos w=0.3u l=0.625u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsb3_pa stay_b3 trim3 gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsb3_pb stay_b3 sign gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsb3_na stay_b3 trim3 stay_b3_mid vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -263,8 +250,8 @@ xsb3_nb stay_b3_mid sign vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p
 xlb3_p leave_b3 stay_b3 gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xlb3_n leave_b3 stay_b3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * group ah
-xkahp outp stay_ah sink_ah vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkahn outn leave_ah sink_ah vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkahp outp stay_ah sink_ah vss sg13_lv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkahn outn leave_ah sink_ah vss sg13_lv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xsah_pa stay_ah trim_search gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsah_pb stay_ah sign gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsah_na stay_ah trim_search stay_ah_mid vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -272,8 +259,8 @@ xsah_nb stay_ah_mid sign vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p
 xlah_p leave_ah stay_ah gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xlah_n leave_ah stay_ah vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * group bh
-xkbhn outn stay_bh sink_bh vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkbhp outp leave_bh sink_bh vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkbhn outn stay_bh sink_bh vss sg13_lv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkbhp outp leave_bh sink_bh vss sg13_lv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xsbh_pa stay_bh trim_search gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsbh_pb stay_bh sign_b gate_rail gate_rail sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsbh_na stay_bh trim_search stay_bh_mid vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
