@@ -20,7 +20,8 @@ trim-drift: layout
 
 # Shortest bench of each block at the crossings of the ranges
 CROSSINGS := ss_cold_bcs,ff_hot_low,ff_hot_wcs,sf_cold,fs_hot
+# A missed row is recorded, and the converter still runs after it (leading -)
 crossings: layout
-	signoff sim benches/crossings.toml sampler preamp decision noise startup top_hold recovery trim_curve \
+	-signoff sim benches/crossings.toml sampler preamp decision noise startup top_hold recovery trim_curve \
 		--corner $(CROSSINGS) --out $(RUNS)/crossings
 	signoff sim benches/crossings.toml converter --corner ff_hot_low --out $(RUNS)/crossings_converter

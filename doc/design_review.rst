@@ -3,9 +3,11 @@ Design review
 
 Findings R1 to R6 come from the design review of the plan, which worked
 concrete cases through the specification and the plan before design
-began. A second reading of the plan added cases S1 to S4. Each row gives the failing case, its
-severity, the fix and the run that covers it. Where the covering run
-belongs to later work, the row says so.
+began. A second reading of the plan added cases S1 to S4. Findings F1 to
+F5 and H1 come from the review of the first cut, which read its
+circuits, benches, measurement code and notes. Each row gives the
+failing case, its severity, the fix and the run that covers it. Where
+the covering run belongs to later work, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -38,8 +40,9 @@ belongs to later work, the row says so.
        1 mV between -40 and 125 C.
      - medium
      - The replica-based unit current of R2.
-     - Later work: the make target that trims at 27 C and measures at -40
-       and 125 C is not built yet (listed in ``signoff/pending``).
+     - ``make trim-drift``, outside CI: on 10 mismatch samples trimmed at
+       tt and 27 C, the residual with the same code was at most 0.46 mV at
+       -40 C and 0.75 mV at 125 C (schematic).
    * - R4
      - A transmission-gate sampler sized only to settle has a 74 to 180 ns
        time constant near mid-scale at ss_cold, and SNDR falls to about
@@ -103,3 +106,77 @@ belongs to later work, the row says so.
        set-test-keep search ends on the nearest level.
      - ``tests/test_trim.py`` (table of offsets with known nearest
        levels); ``trim`` bench
+   * - F1
+     - The trim DAC's code-to-threshold curve was never measured. At
+       ss_cold the residual reached 0.73 mV, and the half-unit search step
+       measured near 0.3 of a step.
+     - high
+     - Every unit of the trim DAC now always flows into one side or the
+       other, two equal groups a bit, so the output common mode does not
+       follow the code. Each group steers through a pair of cascodes with
+       one drain on each side, so the latch's kick meets the same
+       capacitance at every code. The steering gates have a rail of their
+       own, so a new code settles quickly, and the DAC feeds the middle
+       taps of the preamp loads, which swing half as far as the outputs.
+     - ``trim_curve`` bench at every corner on the extracted core: rows
+       ``trim_step``, ``trim_range``, ``trim_monotonic``,
+       ``trim_step_error``, ``trim_half_step_low`` and
+       ``trim_half_step_high`` from thresholds bisected at the levels on
+       both sides of every carry and at the first search step of every
+       bit, each point in decks of its own; ``trim_step_low_supply`` at
+       ff, 1.08 V and 125 C; ``tests/test_trim.py``
+   * - F2
+     - The trim bench clocked the latch nine times back to back and rotated
+       codes clock by clock, so a threshold followed another code's clock,
+       unlike the first decision of a conversion.
+     - medium
+     - The comparator benches take one decision a 1 us slot, after an idle
+       phase longer than a conversion's sampling phase, and every deck
+       starts from the operating point at its code. A trim made at 27 C is
+       held at -40 and 125 C by the ``trim_drift`` bench.
+     - ``trim`` and ``trim_curve`` benches; ``make trim-drift`` (outside
+       CI, recorded in the datasheet)
+   * - F3
+     - The whole converter never trimmed an offset, because every
+       whole-converter row ran on nominal models.
+     - high
+     - An own row runs the whole converter on mismatch samples at
+       ss_cold: the host's search, then conversions a quarter LSB either
+       side of mid-scale.
+     - Row ``dc_sweep_trimmed`` (two samples at ss_cold)
+   * - F4
+     - A DC sweep at code centres passes any error below half an LSB and
+       never touched the major carries.
+     - medium
+     - The 16 points include points a quarter LSB from the transitions at
+       255/256, 511/512 and 767/768, on both sides.
+     - Rows ``dc_sweep_typical`` and ``dc_sweep``; ``tests/test_codes.py``
+   * - F5
+     - Recovery of the preamp after a full-scale first decision was only
+       estimated by hand.
+     - medium
+     - The ``recovery`` bench drives the core from plates of the array's
+       size, about the core's own threshold. It found 0.39 LSB of error at
+       ff_hot on the schematic, which an output clamp mended, and 0.31 LSB
+       on the extracted core, which the trim DAC's move to the load taps
+       mended.
+     - Rows ``preamp_recovery`` and ``preamp_recovery_decisions`` at
+       ss_cold and ff_hot
+   * - H1
+     - One trim run in ten stopped on 'timestep too small' at a latch
+       clock edge.
+     - high
+     - The stops are numerical (any small change to a stopped deck let it
+       finish). The latch clock comes from a kit buffer, and a stopped
+       comparator deck is rerun at tighter tolerances, which the bench
+       counts and prints.
+     - ``make trim-samples``: the trim bench on 50 mismatch samples a
+       corner, outside CI
+   * - X1
+     - The first look at the crossings of the ranges ran only the short
+       block benches, on the first cut.
+     - medium
+     - ``make crossings`` runs each block's shortest bench, and the whole
+       converter at ff, 1.08 V and 125 C, at five crossings. The trim step
+       exceeded 0.9 mV at ff, 1.08 V and 125 C, and that case became a row.
+     - ``make crossings`` (outside CI); row ``trim_step_low_supply``

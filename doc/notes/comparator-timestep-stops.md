@@ -6,7 +6,7 @@ Three of the first eighteen runs of the trim and trim-curve benches stopped on '
 
 ## Fix
 
-The latch clock comes from a kit buffer with its wire load in every comparator deck, as it does in the converter. The comparator benches rerun a deck that stops on 'timestep too small' once, with reltol at 5e-5, which is tighter than the corner's, and print how many decks they reran (`trim_reruns`, `curve_reruns`). A second stop fails the bench. The comparator decks run at ngspice's default truncation tolerance (trtol = 7), because trtol = 1 did not prevent these stops and made them 1.5 times slower. The configuration keeps trtol = 1 for every other deck, because the start-up deck stopped at ss_cold at the default.
+The latch clock comes from a kit buffer with its wire load in every comparator deck, as it does in the converter. The comparator benches rerun a deck that stops on 'timestep too small' with reltol at 5e-5, which is tighter than the corner's, then once more with trtol at 1, and print how many reruns they made (`trim_reruns`, `curve_reruns`). A third stop fails the bench. On the extracted core one trim-curve deck at ff_hot stopped again at reltol 5e-5, and the second rerun was added for it. The comparator decks run at ngspice's default truncation tolerance (trtol = 7), because trtol = 1 did not prevent these stops and made them 1.5 times slower. The configuration keeps trtol = 1 for every other deck, because the start-up deck stopped at ss_cold at the default.
 
 ## Run on 50 samples a corner
 

@@ -7,3 +7,6 @@ With every unit of the trim DAC always in the outputs, the sinks' noise reached 
 ## Fix
 
 A capacitor on each group's sink drain, sized with the group (10 fF for one unit up to 80 fF for eight), takes that noise to ground before the cascodes pass it on. The estimate fell to 0.27 mV at tt and 0.32 mV at ff_hot. Sinks of 0.5/10 um would have done about as much, at twice the current mismatch.
+
+The capacitors were later removed, because on the extracted core they slowed the sink nodes' recovery after a full-scale decision (see the note on sink memory). The extracted core's own wiring on the preamp outputs, about 27 fF a side, narrows the noise bandwidth, and its estimate is 0.20 to 0.27 mV rms over the three corners without them.
+
