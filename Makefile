@@ -2,6 +2,8 @@
 
 PYTHON ?= python3
 GMID := build/gmid
+# Cores found on this machine; signoff runs one bench a core
+CORES := $(shell nproc)
 CONFIG := signoff/sar_adc.toml
 
 .PHONY: all setup gmid cdac preamp-sizing layout test converter-tt clean
@@ -48,8 +50,8 @@ build/layout/comparator.gds: layout/comparator.tcl layout/extblock.py
 test: all layout
 	$(PYTHON) -m pytest -v
 	$(PYTHON_EXE) scripts/kit_rules.py build/layout/comparator.gds comparator
-	signoff run signoff/comparator.toml
-	signoff run $(CONFIG)
+	signoff run -j $(CORES) signoff/comparator.toml
+	signoff run -j $(CORES) $(CONFIG)
 
 # Whole converter at the typical corner, with its codes
 converter-tt: all

@@ -1,6 +1,7 @@
 """Comparator core decks for the trim benches."""
 
 import os
+import re
 from pathlib import Path
 
 from altasar import ngspice, trim
@@ -53,6 +54,18 @@ def pwl(levels, scale, offset):
         moves = edge_time(slot - 1) + HIGH + 2 * EDGE
         points += [(moves, offset + scale * levels[slot - 1]), (moves + EDGE, offset + scale * levels[slot])]
     return "pwl(" + " ".join(f"{time:.5e} {value:.9g}" for time, value in points) + ")"
+
+
+def latch_prefix(netlist):
+    """Prefix of the latch's inner nets in the comparator: xlatch. in the schematic, xlatch_ once extracted."""
+    body = re.search(r"^\.subckt comparator\b(.*?)^\.ends", netlist, re.M | re.S | re.I)
+    if not body:
+        raise ngspice.SimulationError("the netlist holds no comparator subcircuit")
+    if re.search(r"^xlatch\s", body[1], re.M | re.I):
+        return "xlatch."
+    if re.search(r"\bxlatch_on\b", body[1]):
+        return "xlatch_"
+    raise ngspice.SimulationError("the comparator holds neither a latch instance nor the extracted net xlatch_on")
 
 
 class Bench:
@@ -164,6 +177,7 @@ class Bench:
         deck = (ROOT / "benches" / "noise.sp").read_text().split("\n", 1)[1]
         deck = deck.replace(".include ../spice/comparator.spice", "")
         deck = deck.replace(".include ../spice/latch.spice", f'.include "{ROOT / "spice" / "latch.spice"}"')
+        deck = deck.replace("xcomp.xlatch.", f"xcomp.{latch_prefix(Path(os.environ['SIGNOFF_NETLIST']).read_text())}")
         found = ngspice.run("Comparator noise for the trim testbench\n" + self.includes + deck, self.folder, "core_noise")
         if "input_noise_mv" not in found:
             raise ngspice.SimulationError("the noise run printed no input_noise_mv")

@@ -12,7 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from altasar import adcbench, codes, ngspice, trim  # noqa: E402
 
-CHUNKS = 2
+# One deck at a time, because signoff already runs a bench a core
+CHUNKS = 1
 
 
 def main():

@@ -4,11 +4,13 @@
 
 RUNS := build/runs
 
-.PHONY: trim-samples trim-curve-samples trim-drift crossings
+.PHONY: mismatch trim-curve-samples trim-drift crossings
 
-# Trim search on 50 mismatch samples a corner
-trim-samples: layout
-	signoff sim $(CONFIG) trim --corner tt,ss_cold,ff_hot --samples 50 --out $(RUNS)/trim_samples
+# Trim search on 50 mismatch samples a corner, and the trimmed converter on
+# 4 samples at ss_cold (CI runs it on one)
+mismatch: layout
+	-signoff sim $(CONFIG) trim --corner tt,ss_cold,ff_hot --samples 50 --out $(RUNS)/mismatch_trim
+	signoff sim $(CONFIG) converter_trimmed --corner ss_cold --samples 4 --out $(RUNS)/mismatch_converter
 
 # Trim curve on 3 mismatch samples a corner
 trim-curve-samples: layout

@@ -7,3 +7,7 @@ The decision deck decides at -1 mV and then at +1 mV, one clock apart, and takes
 ## Fix
 
 Both decks run from a command (`benches/threshold_deck.py`) that first bisects the core's threshold at trim code 0 as a first decision after idle, then runs the deck about it, so 1 mV of overdrive and a residue of 0.25 LSB are taken from the threshold. The converter trims the offset at power-up, so the threshold is where a trimmed comparator's decisions sit.
+
+## Power bench
+
+The power bench runs one conversion without a trim search, at the centre of code 300. With the extracted core the CI run of e0d2c80 read 301 at tt and the bench stopped. The core's own offset moves the code by up to one there, so the bench now stops only when the code is more than one from 300.
