@@ -5,7 +5,8 @@ Findings R1 to R6 come from the design review of the plan, which worked
 concrete cases through the specification and the plan before design
 began. A second reading of the plan added cases S1 to S4. Findings F1 to
 F5 and H1 come from the review of the first cut, which read its
-circuits, benches, measurement code and notes. Each row gives the
+circuits, benches, measurement code and notes. Cases X1 and X2 came
+from later runs of the design. Each row gives the
 failing case, its severity, the fix and the run that covers it. Where
 the covering run belongs to later work, the row says so.
 
@@ -170,7 +171,7 @@ the covering run belongs to later work, the row says so.
        finish). The latch clock comes from a kit buffer, and a stopped
        comparator deck is rerun at tighter tolerances, which the bench
        counts and prints.
-     - ``make trim-samples``: the trim bench on 50 mismatch samples a
+     - ``make mismatch``: the trim bench on 50 mismatch samples a
        corner, outside CI
    * - X1
      - The first look at the crossings of the ranges ran only the short
@@ -180,3 +181,15 @@ the covering run belongs to later work, the row says so.
        converter at ff, 1.08 V and 125 C, at five crossings. The trim step
        exceeded 0.9 mV at ff, 1.08 V and 125 C, and that case became a row.
      - ``make crossings`` (outside CI); row ``trim_step_low_supply``
+   * - X2
+     - Reset held the top switch closed, so its bootstrap capacitor was
+       never charged before the first sample, and the first conversion
+       after reset sampled 4.8 mV off at ss_cold. The converter bench
+       trims on first conversions after reset, so it trimmed that error
+       in and the next conversion was 3 LSB off.
+     - high
+     - The top switch stays open while reset is asserted and closes as
+       reset releases, boosted. This changes the reset state of the plan:
+       the bottom switches track and the top switch is open.
+     - Row ``dc_sweep_trimmed`` (two conversions in one deck on each
+       sample); the SAR logic testbench checks the reset state

@@ -79,8 +79,10 @@ module sar_logic (
     end
 
   // Gate top plate and latch clock
-  // Each AND sees only one input move at a time, so neither output can glitch.
-  assign sample_top = sample_bot & ~top_open;
+  // The top switch stays open during reset, so its bootstrap capacitor is charged before
+  // the first sample; it closes as run_n releases. Each AND sees only one input move at a
+  // time, so neither output can glitch.
+  assign sample_top = sample_bot & ~top_open & run_n;
   assign latch_clk = clk & latch_en;
 
   // Pick bit under test

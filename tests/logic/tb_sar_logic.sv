@@ -118,8 +118,8 @@ module tb_sar_logic;
       report("unknown output");
 
     if (now_cycle < 0) begin
-      if (!(sample_top && sample_bot && !ref_en && !latch_clk && !valid))
-        report("not in the sampling state during reset");
+      if (!(!sample_top && sample_bot && !ref_en && !latch_clk && !valid))
+        report("not tracking with the top switch open during reset");
       return;
     end
 
@@ -193,7 +193,7 @@ module tb_sar_logic;
     #1;
     if (conversion_errors != 0) failed++;
     tally(!unknown({sample_top, sample_bot, ref_en, dac_p, dac_n, latch_clk, data, valid}) &&
-          sample_top && sample_bot && !ref_en && !latch_clk && !valid, "asynchronous reset entry");
+          !sample_top && sample_bot && !ref_en && !latch_clk && !valid, "asynchronous reset entry");
     expected_codes.delete();
     conversion_errors = 0;
     repeat (clocks) @(posedge clk);
@@ -209,7 +209,7 @@ module tb_sar_logic;
     repeat (4) @(posedge clk);
     #(SETTLE);
     tally(!unknown({sample_top, sample_bot, ref_en, dac_p, dac_n, latch_clk, data, valid}) &&
-          sample_top && sample_bot && !ref_en && !latch_clk && !valid, "power-up reset");
+          !sample_top && sample_bot && !ref_en && !latch_clk && !valid, "power-up reset");
     @(negedge clk) rst_n = 1'b1;
 
     // Convert code centres
