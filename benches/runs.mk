@@ -6,15 +6,15 @@ RUNS := build/runs
 
 .PHONY: mismatch trim-curve-samples trim-drift crossings
 
-# Trim search on 50 mismatch samples a corner, and the trimmed converter on
-# 4 samples at ss_cold (CI runs it on one)
+# Trim search with the untrimmed threshold on 50 mismatch samples a corner, and
+# the trimmed converter on 4 samples at ss_cold (CI runs it on two)
 mismatch: layout
-	-signoff sim $(CONFIG) trim --corner tt,ss_cold,ff_hot --samples 50 --out $(RUNS)/mismatch_trim
+	-signoff sim $(CONFIG) trim_record --corner tt,ss_cold,ff_hot --samples 50 --out $(RUNS)/mismatch_trim
 	signoff sim $(CONFIG) converter_trimmed --corner ss_cold --samples 4 --out $(RUNS)/mismatch_converter
 
-# Trim curve on 3 mismatch samples a corner
+# Trim curve at every level on 5 mismatch samples a corner
 trim-curve-samples: layout
-	signoff sim $(CONFIG) trim_curve --corner tt,ss_cold,ff_hot --samples 3 --out $(RUNS)/trim_curve_samples
+	signoff sim $(CONFIG) trim_curve_all --corner tt,ss_cold,ff_hot --samples 5 --out $(RUNS)/trim_curve_samples
 
 # Trim at 27 C, residual at -40 and 125 C with the same code
 trim-drift: layout

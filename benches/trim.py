@@ -1,5 +1,6 @@
 """Power-up trim search with seeded noise."""
 
+import argparse
 import os
 import sys
 import time
@@ -18,6 +19,9 @@ HALVINGS = 9
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--untrimmed", action="store_true", help="also bisect the threshold at trim code 0")
+    untrimmed = parser.parse_args().untrimmed
     started = time.monotonic()
     bench = Bench()
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
@@ -41,18 +45,21 @@ def main():
     code = trim.search(test)
     print(f"search ends on code {code} (level {trim.signed_level(code):+d})", flush=True)
 
-    # Bisect thresholds before and after trim, noiseless, side by side
-    codes = [0, code]
+    # Bisect thresholds after trim, and before it on request, noiseless, side by side
+    # The untrimmed threshold is a record for the datasheet, so CI leaves it out.
+    codes = [code, 0] if untrimmed else [code]
 
     def decide(inputs_mv):
-        return bench.decisions([(codes[k % 2], False, value) for k, value in enumerate(inputs_mv)], "bisect")
+        return bench.decisions([(codes[k % len(codes)], False, value) for k, value in enumerate(inputs_mv)], "bisect")
 
-    before, after = trim.bisect(decide, [-BEFORE_MV, -AFTER_MV], [BEFORE_MV, AFTER_MV], HALVINGS)
-    print(f"thresholds in mV: untrimmed {before:+.4f}, trimmed {after:+.4f}", flush=True)
+    found = trim.bisect(decide, [-AFTER_MV, -BEFORE_MV][:len(codes)], [AFTER_MV, BEFORE_MV][:len(codes)], HALVINGS)
+    after = found[0]
+    print(f"trimmed threshold {after:+.4f} mV", flush=True)
 
     # Print figures
     print(f"offset_after_mv = {abs(after):.5g}")
-    print(f"offset_before_mv = {before:.5g}")
+    if untrimmed:
+        print(f"offset_before_mv = {found[1]:.5g}")
     print(f"trim_code = {code}")
     print(f"trim_level = {trim.signed_level(code)}")
     print(f"noise_injected_mv = {sigma_mv:.5g}")

@@ -1,5 +1,6 @@
 """Trim DAC threshold at the carries and the search steps."""
 
+import argparse
 import os
 import sys
 import time
@@ -11,12 +12,14 @@ from altasar import ngspice, trim  # noqa: E402
 from altasar.comparator_bench import Bench  # noqa: E402
 
 # Every level on either side of a carry, so each bit's turn-on is a measured step.
+# The recorded sweep takes every level.
 LEVELS = (1, 2, 3, 4, 7, 8, -1, -2, -3, -4, -7, -8)
+ALL_LEVELS = tuple(level for level in range(-15, 16) if level not in (0, 15, -15))
 SEARCHED = (1, 2, 4, 8, -1, -2, -4, -8)
 END_MV = 25.0
-END_HALVINGS = 10
-NEAR_STEPS = 1.0
-NEAR_HALVINGS = 6
+END_HALVINGS = 9
+NEAR_STEPS = 0.5
+NEAR_HALVINGS = 4
 
 
 def code_of(level):
@@ -24,6 +27,11 @@ def code_of(level):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    choice = parser.add_mutually_exclusive_group()
+    choice.add_argument("--ends", action="store_true", help="only levels 0 and +-15, for the step and range")
+    choice.add_argument("--all", action="store_true", help="every level, not only those beside a carry")
+    arguments = parser.parse_args()
     started = time.monotonic()
     bench = Bench()
     print(f"trim curve at {os.environ.get('SIGNOFF_CORNER', '?')}", flush=True)
@@ -49,9 +57,17 @@ def main():
     print(f"level 0 {found[(0, False)]:+.4f} mV, +15 {found[(15, False)]:+.4f} mV, -15 {found[(-15, False)]:+.4f} mV", flush=True)
     if step <= 0:
         raise ValueError(f"levels -15 to 15 span {30 * step:.4g} mV")
+    if arguments.ends:
+        figures = trim.curve(found)
+        print(f"trim_step_mv = {figures['step_mv']:.5g}")
+        print(f"trim_range_mv = {figures['range_mv']:.5g}")
+        print(f"curve_runs = {bench.runs}")
+        print(f"curve_reruns = {bench.reruns}")
+        return
 
     # Bisect every other point within a step of the line
-    points = [(level, False) for level in LEVELS] + [(level, True) for level in SEARCHED]
+    levels = ALL_LEVELS if arguments.all else LEVELS
+    points = [(level, False) for level in levels] + [(level, True) for level in SEARCHED]
     expected = [found[(0, False)] + step * (level - 0.5 * search * (1 if level > 0 else -1)) for level, search in points]
     found.update(bisect(points, [value - NEAR_STEPS * step for value in expected],
                         [value + NEAR_STEPS * step for value in expected], NEAR_HALVINGS, "near"))
