@@ -75,6 +75,13 @@ def worst_error(codes, inputs):
     return max(abs(code - ideal_code(difference)) for code, difference in zip(codes, inputs))
 
 
+def largest_gap(first, second):
+    """Largest difference in LSB between two lists of codes for the same inputs."""
+    if len(first) != len(second) or not len(first):
+        raise ValueError(f"{len(first)} codes against {len(second)}")
+    return max(abs(int(one) - int(other)) for one, other in zip(first, second))
+
+
 def exchanged_power(volts, current):
     """Power that a bench source exchanges with the IP, whichever way it flows.
 

@@ -10,7 +10,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from altasar import adcbench, codes, ngspice, trim  # noqa: E402
+from altasar import adcbench, codes, model, ngspice, trim  # noqa: E402
+from altasar.comparator_bench import Bench  # noqa: E402
 
 # One deck at a time, because signoff already runs a bench a core
 CHUNKS = 1
@@ -71,11 +72,39 @@ def main():
 
     print(f"trim_code = {code}")
     print(f"dc_error_lsb = {codes.worst_error(found, inputs)}")
+    if not mid_scale:
+        compare_model(folder, inputs, found, code)
     print(f"run_minutes = {(time.time() - started) / 60:.2f}")
+
+
+def compare_model(folder, inputs, found, code):
+    """Convert the sweep with the model, its parameters from block runs at this corner."""
+    settings = model.corner()
+    values = model.weights(folder, settings)
+    taus = model.tau_table(folder, ngspice.signoff_includes())
+
+    # Measure the comparator at the converter's trim code
+    bench = Bench()
+    noise = bench.noise_mv()
+    threshold = trim.bisect(lambda points: bench.decisions([(code, False, value) for value in points], "model"),
+                            [-model.TRIMMED_BRACKET_MV], [model.TRIMMED_BRACKET_MV], model.TRIMMED_HALVINGS)[0]
+    decision = model.decision_ns(bench)
+    print(f"model parameters: noise {noise:.4f} mV rms, threshold {threshold:+.4f} mV at code {code}, "
+          f"decision {decision:.3f} ns", flush=True)
+
+    # Convert the same points
+    values.update(vref=settings["vref"], vcm=settings["vcm"], temp_c=settings["temp"],
+                  threshold_mv=threshold, noise_mv=noise, decision_ns=decision)
+    parameters = model.write_parameters(folder / "converter.params", values, taus,
+                                        f"Model at {os.environ.get('SIGNOFF_CORNER', '?')}, block runs")
+    predicted = model.convert(inputs, parameters, folder / "model")
+    for difference, transistors, modelled in zip(inputs, found, predicted):
+        print(f"input {difference * 1e3:+9.3f} mV: code {transistors:4d}, model {modelled:4d}")
+    print(f"model_gap_lsb = {codes.largest_gap(found, predicted)}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, RuntimeError, ValueError) as error:
+    except (ngspice.SimulationError, model.ModelError, RuntimeError, ValueError, OSError) as error:
         sys.exit(f"converter bench failed: {error}")

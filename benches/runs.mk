@@ -4,7 +4,7 @@
 
 RUNS := build/runs
 
-.PHONY: mismatch trim-curve-samples trim-drift crossings
+.PHONY: mismatch trim-curve-samples trim-drift crossings error-budget plots
 
 # Trim search with the untrimmed threshold on 50 mismatch samples a corner, and
 # the trimmed converter on 4 samples at ss_cold (CI runs it on two)
@@ -27,3 +27,16 @@ crossings: layout
 	-signoff sim benches/crossings.toml sampler preamp decision noise startup top_hold recovery trim_curve \
 		--corner $(CROSSINGS) --out $(RUNS)/crossings
 	signoff sim benches/crossings.toml converter --corner ff_hot_low --out $(RUNS)/crossings_converter
+
+# Model with one error term at a time, on 2 mismatch samples a corner
+error-budget: layout
+	signoff sim $(CONFIG) error_budget --corner tt,ss_cold,ff_hot --samples 2 --out $(RUNS)/error_budget
+
+# Datasheet plots: DNL on 64 draws and the spectrum at tt, offsets from make mismatch
+plots: layout
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	signoff sim $(CONFIG) dnl --corner tt --samples 64 --out $(RUNS)/plots_dnl
+	signoff sim $(CONFIG) sndr --corner tt --out $(RUNS)/plots_sndr
+	$(PYTHON) scripts/plot_datasheet.py --dnl $(RUNS)/plots_dnl --sndr $(RUNS)/plots_sndr/spec/sndr/tt \
+		--trim $(RUNS)/mismatch_trim
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/comparator.gds doc/plots/comparator_layout.png

@@ -96,6 +96,18 @@ def test_worst_error_at_a_carry_in_both_orders():
     assert codes.worst_error([511, 514], inputs) == 2
 
 
+def test_largest_gap_in_both_orders():
+    print("model against transistor codes")
+    assert codes.largest_gap([100, 512, 900], [100, 510, 901]) == 2
+    assert codes.largest_gap([100, 510, 901], [100, 512, 900]) == 2
+    assert codes.largest_gap([97, 512, 900], [100, 512, 901]) == 3
+    assert codes.largest_gap([512], [512]) == 0
+    with pytest.raises(ValueError):
+        codes.largest_gap([100, 512], [100])
+    with pytest.raises(ValueError):
+        codes.largest_gap([], [])
+
+
 def test_supply_power_signs_and_sum():
     assert codes.supply_power([(1.2, -50e-6), (1.0, -10e-6)]) == pytest.approx(70e-6)
     assert codes.supply_power([(1.0, -10e-6), (1.2, -50e-6)]) == pytest.approx(70e-6)
