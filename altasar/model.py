@@ -3,12 +3,14 @@
 import math
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
 import numpy as np
 
 from altasar import ngspice, trim
+from altasar.comparator_bench import Bench
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model" / "sar_adc_model.sv"
@@ -300,6 +302,42 @@ def decision_ns(bench):
     if "decision_ns" not in found:
         raise ModelError("the decision deck printed no decision_ns")
     return found["decision_ns"]
+
+
+def threshold_at(bench, code):
+    """Comparator threshold in mV at a given trim code, noiseless."""
+    return trim.bisect(lambda inputs: bench.decisions([(code, False, value) for value in inputs], "model"),
+                       [-TRIMMED_BRACKET_MV], [TRIMMED_BRACKET_MV], TRIMMED_HALVINGS)[0]
+
+
+def block_parameters(folder, settings, seed, code=None, log=print):
+    """Every model parameter from block runs at the corner, and the trim code that they hold for.
+
+    With no code, the host's trim search picks it, as at power-up.
+    """
+    values = weights(folder, settings)
+    log(f"weights measured, array {values['array_cap_f'] * 1e12:.3f} pF")
+    taus = tau_table(folder, ngspice.signoff_includes())
+    log("tau in ns: " + ", ".join(f"{tau:.3f} at {level:g} V" for level, tau in taus))
+
+    # Measure the comparator
+    bench = Bench()
+    if code is None:
+        threshold, noise, code = trimmed_threshold(bench, seed, log)
+    else:
+        noise, threshold = bench.noise_mv(), threshold_at(bench, code)
+    decision = decision_ns(bench)
+    log(f"noise {noise:.4f} mV rms, threshold {threshold:+.4f} mV at code {code}, decision {decision:.3f} ns")
+
+    values.update(vref=settings["vref"], vcm=settings["vcm"], temp_c=settings["temp"],
+                  threshold_mv=threshold, noise_mv=noise, decision_ns=decision)
+    return values, taus, code
+
+
+def cpu_seconds():
+    """CPU seconds of this process and the runs that it waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # Parameter files

@@ -11,7 +11,6 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from altasar import adcbench, codes, model, ngspice, trim  # noqa: E402
-from altasar.comparator_bench import Bench  # noqa: E402
 
 # One deck at a time, because signoff already runs a bench a core
 CHUNKS = 1
@@ -78,23 +77,8 @@ def main():
 
 
 def compare_model(folder, inputs, found, code):
-    """Convert the sweep with the model, its parameters from block runs at this corner."""
-    settings = model.corner()
-    values = model.weights(folder, settings)
-    taus = model.tau_table(folder, ngspice.signoff_includes())
-
-    # Measure the comparator at the converter's trim code
-    bench = Bench()
-    noise = bench.noise_mv()
-    threshold = trim.bisect(lambda points: bench.decisions([(code, False, value) for value in points], "model"),
-                            [-model.TRIMMED_BRACKET_MV], [model.TRIMMED_BRACKET_MV], model.TRIMMED_HALVINGS)[0]
-    decision = model.decision_ns(bench)
-    print(f"model parameters: noise {noise:.4f} mV rms, threshold {threshold:+.4f} mV at code {code}, "
-          f"decision {decision:.3f} ns", flush=True)
-
-    # Convert the same points
-    values.update(vref=settings["vref"], vcm=settings["vcm"], temp_c=settings["temp"],
-                  threshold_mv=threshold, noise_mv=noise, decision_ns=decision)
+    """Convert the sweep with the model, its parameters from block runs at this corner and trim code."""
+    values, taus, code = model.block_parameters(folder, model.corner(), 1, code, log=lambda text: print(text, flush=True))
     parameters = model.write_parameters(folder / "converter.params", values, taus,
                                         f"Model at {os.environ.get('SIGNOFF_CORNER', '?')}, block runs")
     predicted = model.convert(inputs, parameters, folder / "model")

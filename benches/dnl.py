@@ -2,7 +2,6 @@
 """DNL of the model with the capacitor weights of one mismatch draw."""
 
 import os
-import resource
 import sys
 import time
 from pathlib import Path
@@ -13,11 +12,6 @@ from altasar import model, ngspice  # noqa: E402
 
 HALVINGS = 7
 REACH_LSB = 2.0
-
-
-def cpu_seconds():
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():
@@ -60,7 +54,7 @@ def main():
 
     print(f"dnl_max_lsb = {abs(dnl).max():.4f}")
     print(f"inl_max_lsb = {abs(inl).max():.4f}")
-    print(f"dnl_cpu_s = {cpu_seconds():.2f}")
+    print(f"dnl_cpu_s = {model.cpu_seconds():.2f}")
     print(f"dnl_wall_s = {time.monotonic() - started:.2f}")
 
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """SNDR error budget of the model, one error term at a time."""
 
+import argparse
 import math
 import os
 import sys
@@ -9,7 +10,6 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from altasar import model, ngspice  # noqa: E402
-from altasar.comparator_bench import Bench  # noqa: E402
 
 SAMPLES = 2048
 RATE_HZ = 500e3
@@ -38,33 +38,46 @@ def term_mv(total_mv, quantisation_mv):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--mismatch", action="store_true",
+                        help="only the capacitor mismatch term, from the arrays of this sample's draw")
+    mismatch_only = parser.parse_args().mismatch
     folder = model.run_folder()
     settings = model.corner()
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     print(f"error budget at {os.environ.get('SIGNOFF_CORNER', '?')}, seed {seed}", flush=True)
 
-    # Measure every parameter at the corner
-    measured = model.weights(folder, settings)
-    taus = model.tau_table(folder, ngspice.signoff_includes())
-    bench = Bench()
-    threshold, noise, code = model.trimmed_threshold(bench, seed, log=lambda text: print(text, flush=True))
-    decision = model.decision_ns(bench)
-    print(f"noise {noise:.4f} mV rms, threshold {threshold:+.4f} mV at code {code}, decision {decision:.3f} ns",
-          flush=True)
+    # Measure the parameters at the corner
+    # A mismatch sample needs only its arrays, and the comparator decks
+    # are run where every term is measured.
+    if mismatch_only:
+        measured = model.array_weights(folder, settings)
+        taus = model.ideal_taus()
+        noise = threshold = 0.0
+        decision = 1.0
+    else:
+        measured, taus, code = model.block_parameters(folder, settings, seed, log=lambda text: print(text, flush=True))
+        noise, threshold, decision = measured["noise_mv"], measured["threshold_mv"], measured["decision_ns"]
 
     # Name each term by what it adds to an ideal converter
     ideal = dict(ideal_weights(), vref=settings["vref"], vcm=settings["vcm"], temp_c=settings["temp"],
                  array_cap_f=NO_KTC_F, threshold_mv=0.0, noise_mv=0.0, decision_ns=decision)
     weights = {key: value for key, value in measured.items() if key.startswith("weight_")}
-    cases = {
-        "quantisation": ({}, model.ideal_taus()),
-        "comparator_noise": ({"noise_mv": noise}, model.ideal_taus()),
-        "residual_offset": ({"threshold_mv": threshold}, model.ideal_taus()),
-        "capacitor_mismatch": (weights, model.ideal_taus()),
-        "sampler_tracking": ({}, taus),
-        "ktc": ({"array_cap_f": measured["array_cap_f"]}, model.ideal_taus()),
-        "all": (dict(weights, noise_mv=noise, threshold_mv=threshold, array_cap_f=measured["array_cap_f"]), taus),
-    }
+    if mismatch_only:
+        cases = {
+            "quantisation": ({}, taus),
+            "capacitor_mismatch": (weights, taus),
+        }
+    else:
+        cases = {
+            "quantisation": ({}, model.ideal_taus()),
+            "comparator_noise": ({"noise_mv": noise}, model.ideal_taus()),
+            "residual_offset": ({"threshold_mv": threshold}, model.ideal_taus()),
+            "capacitor_mismatch": (weights, model.ideal_taus()),
+            "sampler_tracking": ({}, taus),
+            "ktc": ({"array_cap_f": measured["array_cap_f"]}, model.ideal_taus()),
+            "all": (dict(weights, noise_mv=noise, threshold_mv=threshold, array_cap_f=measured["array_cap_f"]), taus),
+        }
 
     # Convert the sine with each
     cycles = model.coherent_cycles(SAMPLES, 0.5)
@@ -85,7 +98,8 @@ def main():
         if name not in ("quantisation", "all"):
             print(f"{name}_mv = {term_mv(error_mv(results[name], amplitude), quantisation):.4f}")
         print(f"{name}_sndr_db = {results[name]:.3f}")
-    print(f"all_mv = {error_mv(results['all'], amplitude):.4f}")
+    if "all" in results:
+        print(f"all_mv = {error_mv(results['all'], amplitude):.4f}")
 
 
 if __name__ == "__main__":

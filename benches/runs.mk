@@ -28,9 +28,11 @@ crossings: layout
 		--corner $(CROSSINGS) --out $(RUNS)/crossings
 	signoff sim benches/crossings.toml converter --corner ff_hot_low --out $(RUNS)/crossings_converter
 
-# Model with one error term at a time, on 2 mismatch samples a corner
+# Model with one error term at a time at each corner, and the capacitor
+# mismatch term on 8 draws a corner
 error-budget: layout
-	signoff sim $(CONFIG) error_budget --corner tt,ss_cold,ff_hot --samples 2 --out $(RUNS)/error_budget
+	signoff sim $(CONFIG) error_budget --corner tt,ss_cold,ff_hot --out $(RUNS)/error_budget
+	signoff sim $(CONFIG) error_budget_mismatch --corner tt,ss_cold,ff_hot --samples 8 --out $(RUNS)/error_budget_mismatch
 
 # Datasheet plots: DNL on 64 draws and the spectrum at tt, offsets from make mismatch
 plots: layout

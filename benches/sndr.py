@@ -2,7 +2,6 @@
 """SNDR of the model near Nyquist with parameters from block runs at the corner."""
 
 import os
-import resource
 import sys
 import time
 from pathlib import Path
@@ -10,16 +9,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from altasar import model, ngspice  # noqa: E402
-from altasar.comparator_bench import Bench  # noqa: E402
 
 SAMPLES = 2048
 RATE_HZ = 500e3
 BACKOFF_DB = 0.5
-
-
-def cpu_seconds():
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():
@@ -29,24 +22,8 @@ def main():
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     print(f"SNDR testbench at {os.environ.get('SIGNOFF_CORNER', '?')}, seed {seed}", flush=True)
 
-    # Measure the arrays
-    values = model.weights(folder, settings)
-    print(f"weights measured, array {values['array_cap_f'] * 1e12:.3f} pF", flush=True)
-
-    # Measure tracking against level
-    taus = model.tau_table(folder, ngspice.signoff_includes())
-    print("tau in ns: " + ", ".join(f"{tau:.3f} at {level:g} V" for level, tau in taus), flush=True)
-
-    # Measure the comparator
-    bench = Bench()
-    threshold, noise, code = model.trimmed_threshold(bench, seed, log=lambda text: print(text, flush=True))
-    print(f"noise {noise:.4f} mV rms, trimmed threshold {threshold:+.4f} mV", flush=True)
-    decision = model.decision_ns(bench)
-    print(f"decision {decision:.3f} ns", flush=True)
-
-    # Write the parameter file
-    values.update(vref=settings["vref"], vcm=settings["vcm"], temp_c=settings["temp"],
-                  threshold_mv=threshold, noise_mv=noise, decision_ns=decision)
+    # Measure every parameter at the corner
+    values, taus, code = model.block_parameters(folder, settings, seed, log=lambda text: print(text, flush=True))
     parameters = model.write_parameters(folder / "sndr.params", values, taus,
                                         f"Model at {os.environ.get('SIGNOFF_CORNER', '?')}, block runs")
 
@@ -63,8 +40,8 @@ def main():
     print(f"enob = {found['enob']:.3f}")
     print(f"sfdr_db = {found['sfdr_db']:.3f}")
     print(f"trim_code = {code}")
-    print(f"threshold_mv = {threshold:.4f}")
-    print(f"sndr_cpu_s = {cpu_seconds():.1f}")
+    print(f"threshold_mv = {values['threshold_mv']:.4f}")
+    print(f"sndr_cpu_s = {model.cpu_seconds():.1f}")
     print(f"sndr_wall_s = {time.monotonic() - started:.1f}")
 
 
