@@ -34,15 +34,20 @@ def stage_folder(work, kind):
     return Path(work) / kind / PLATFORM / DESIGN / VARIANT
 
 
-def read_route_violations(path):
-    """DRC violations left after detailed routing, from the route stage's metrics."""
+def read_metrics(path):
+    """A stage's metrics, or FlowError if the file is missing or is no JSON."""
     path = Path(path)
     if not path.is_file():
         raise FlowError(f"{path} is missing")
     try:
-        metrics = json.loads(path.read_text())
+        return json.loads(path.read_text())
     except (OSError, ValueError) as error:
         raise FlowError(f"{path} is not readable JSON: {error}") from error
+
+
+def read_route_violations(path):
+    """DRC violations left after detailed routing, from the route stage's metrics."""
+    metrics = read_metrics(path)
     key = "detailedroute__route__drc_errors"
     if not isinstance(metrics, dict) or key not in metrics:
         raise FlowError(f"{path} has no {key}")
@@ -81,13 +86,7 @@ def read_corner_slack(path):
 
 def read_final_slack(path):
     """The flow's own worst setup and hold slack over both corners, from the final metrics."""
-    path = Path(path)
-    if not path.is_file():
-        raise FlowError(f"{path} is missing")
-    try:
-        metrics = json.loads(path.read_text())
-    except (OSError, ValueError) as error:
-        raise FlowError(f"{path} is not readable JSON: {error}") from error
+    metrics = read_metrics(path)
     worst = {}
     for check in CHECKS:
         key = f"finish__timing__{check}__ws"

@@ -76,7 +76,7 @@ def parse(text, bench):
 
 def compile_bench(bench, folder):
     image = folder / f"{bench.name}.vvp"
-    command = ["iverilog", "-g2012", "-Wall", "-s", bench.top, "-o", str(image)]
+    command = ["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "tests" / "logic"), "-s", bench.top, "-o", str(image)]
     command += [str(path) for path in SOURCES] + [str(ROOT / bench.source)]
     try:
         done = subprocess.run(command, capture_output=True, text=True)
