@@ -136,7 +136,9 @@ the covering run belongs to later work, the row says so.
        starts from the operating point at its code. A trim made at 27 C is
        held at -40 and 125 C by the ``trim_drift`` bench.
      - ``trim`` and ``trim_curve`` benches; ``make trim-drift`` (outside
-       CI, recorded in the datasheet)
+       CI, recorded in the README): on the extracted core a trim made at
+       27 C left up to 1.28 mV at -40 C, which stays open in
+       ``signoff/pending``
    * - F3
      - The whole converter never trimmed an offset, because every
        whole-converter row ran on nominal models.

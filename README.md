@@ -1,112 +1,202 @@
 # alta-sar
 
-alta-sar is a 10-bit, 500 kS/s differential SAR ADC with comparator offset trim, built in IHP SG13G2 with sg13_lv MOS devices, cap_cmim capacitors and rppd resistors. It is the housekeeping channel of a power-management chip and digitises rail, current-sense and die-temperature voltages. It runs from 1.08 to 1.32 V and from -40 to 125 C, with a 1.0 V reference, a 0.6 V top-plate common mode and an 8 MHz clock from outside. The differential full scale is 2.0 V, so one LSB is 1.953 mV.
-
-The input is sampled on the bottom plates of two binary-weighted arrays of 1024 unit capacitors. A resistively loaded preamp with a gain near 4 drives a StrongARM latch, and a 5-bit signed current DAC on the preamp outputs trims the comparator offset. The trim step is set by a replica of the input pair driven by a fixed slice of the reference, so a trim made once at power-up holds over temperature. Synchronous SAR logic runs each conversion in 16 clock cycles.
-
-```
- vinp --[1k]--+                                   trim[4:0], trim_search
-              |                                       |
-          sampler --> cdac_p --top_p--+--> preamp --+-+-> latch --> cmp --+
- vcm --[100]-/  \        |            |    (gain 4)  |  trimdac           |
-          sampler --> cdac_n --top_n--+              |   (replica gm)     |
- vinn --[1k]--+          |                       bias (vbt)               v
- vref --[100]------------+-------------------------------+          sar_logic --> data[9:0], valid
- clk  --[100]--------------------------------------------------------->  |
-                     dac_p[9:0], dac_n[9:0], sample_top, sample_bot  <----+
-```
+alta-sar is a 10-bit, 500 kS/s differential SAR ADC with comparator offset trim, built in IHP SG13G2 with sg13_lv MOS devices, cap_cmim capacitors and rppd resistors. It is the housekeeping channel of a power-management chip and digitises rail, current-sense and die-temperature voltages. It runs from 1.08 to 1.32 V and from -40 to 125 C, with a 1.0 V reference, a 0.6 V top-plate common mode and an 8 MHz clock from outside. The differential full scale is 2.0 V, so one LSB is 1.953 mV. The datasheet, with pins, timing, the host's trim procedure and plots, is in [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-The figures below come from the schematic, from the whole run of `signoff run signoff/sar_adc.toml` that `.ci/run` made on a clean clone of commit a0e28e3 on 8 cores (the CI run), except where a row names another run. No block is drawn yet, so no figure comes from an extracted layout.
+The figures below come from the CI run of commit 1cced83 (`.ci/run` on a clean clone, 8 cores), whose `signoff run signoff/sar_adc.toml` judged every row. The comparator core (preamp, trim DAC and latch) is drawn, and every row that simulates it uses its extracted netlist (capacitance only); the other analog blocks are schematics with estimated wire loads. Model rows come from the real-number model with its parameters from block runs at the same corner.
 
-| Row | Limit | Worst figure | Where |
+| Row | Limit | Worst figure | Where | Netlist or model |
+|---|---|---|---|---|
+| offset_trimmed | at most 1 mV | 0.400 mV | ss_cold and ff_hot, 10 mismatch samples a corner (tt 0.381) | extracted core |
+| offset_trimmed_stretch | at most 0.5 mV | 0.400 mV, met | ss_cold and ff_hot | extracted core |
+| decision_time | at most 15 ns | 2.21 ns | ss_cold | extracted core |
+| comparator_noise | at most 0.4 mV rms | 0.266 mV rms | ff_hot (tt 0.225, ss_cold 0.203) | extracted core, `.noise` estimate |
+| sample_settling | at most 0.5 LSB | 3.0e-7 LSB | ss_cold | schematic |
+| dc_sweep_typical | at most 1 LSB | 1 LSB | tt | schematic blocks, extracted core |
+| dc_sweep | at most 1.5 LSB | 1 LSB | tt and ff_hot (ss_cold 0) | schematic blocks, extracted core |
+| power | at most 200 uW | 51.2 uW | tt | schematic blocks, extracted core, gate-level logic |
+| model_agreement | at most 1 LSB | 1 LSB | tt and ff_hot (ss_cold 0) | model against the transistors |
+| bias_startup | at most 10 us | 2.14 us | ss_cold | schematic bias, extracted core as its load |
+| dnl | at most 0.7 LSB | 0.31 LSB | tt, worst of 64 capacitor draws | model |
+| sndr | at least 57 dB | 60.44 dB | ff_hot (tt 60.87, ss_cold 60.69) | model |
+| sndr_stretch | at least 59 dB | 60.44 dB, met | ff_hot | model |
+| logic_bench_failures | 0 | 0 | | RTL and model in Icarus |
+| logic_bench_checked | at least 200 | 1054 | | RTL and model in Icarus |
+| flow_violations | 0 | 0 | | routed SAR logic |
+| flow_slack_slow | at least 0 ns | 0.299 ns (hold) | slow corner, 5 % derate | routed SAR logic |
+| flow_slack_fast | at least 0 ns | 0.125 ns (hold) | fast corner, 5 % derate | routed SAR logic |
+| dc_sweep_trimmed (own row) | at most 1.5 LSB | 0 LSB | ss_cold, 2 mismatch samples | schematic blocks, extracted core |
+| top_plate_hold (own row) | at most 0.25 LSB | 0.121 LSB | ff_hot at 1.08 and 1.32 V | schematic |
+| top_switch_stress (own row) | at most 1.45 V | 1.41 V | ff_hot | schematic |
+| preamp_gain (own row) | 3.5 to 4.5 | 3.93 to 4.10 | every corner | extracted core |
+| preamp_bandwidth (own row) | at least 20 MHz | 21.3 MHz | ss_cold | extracted core |
+| preamp_headroom (own row) | at least 0.1 V | 0.108 V | ff_hot | extracted core |
+| trim_step (own row) | 0.65 to 0.9 mV | 0.703 to 0.798 mV | every corner | extracted core |
+| trim_step_low_supply (own row) | 0.65 to 0.9 mV | 0.876 mV | ff_hot at 1.08 V | extracted core |
+| trim_range (own row) | at least 9.75 mV | 10.55 mV | ss_cold | extracted core |
+| trim_monotonic (own row) | at least 0.5 step | 0.875 step | ff_hot | extracted core |
+| trim_step_error (own row) | at most 0.25 step | 0.094 step | tt | extracted core |
+| trim_half_step_low, trim_half_step_high (own rows) | 0.4 to 0.6 | 0.429 to 0.563 | ff_hot, ss_cold | extracted core |
+| preamp_recovery (own row) | at most 0.25 LSB | 0.135 LSB | ss_cold | extracted core |
+| preamp_recovery_decisions (own row) | 0 | 0 | ss_cold and ff_hot | extracted core |
+
+signoff labels every row 'met on the schematic', because some blocks in each run are schematics; its notes list them (bias, sampler, cdac and the standard cells), and the comparator core in these runs is its extracted netlist. The run also caught all three planted faults of `signoff/sar_adc.toml`: a top switch drawn 0.5 um long in place of 0.13 um fails `top_plate_hold` (0.69 LSB), a negative DAC code one unit low fails the logic bench (530 failures), and a capacitor unit of bit 8 wired to bit 7's plate fails `dnl` (1 LSB in all 64 draws). `signoff/comparator.toml` passed DRC, LVS and its row, and caught its planted layout fault (a cross-quad unit drawn on the wrong input, five units on one side and three on the other) by LVS.
+
+The power bench measured 44.4 uW from vdd and 6.76 uW from vref at tt; the vcm source exchanged 0.06 uW more, which the row does not count.
+
+Rows that are not met, and every part that is not built, stand in `signoff/pending`, which CI prints. The comparator's own configuration, `signoff/comparator.toml`, checks the drawn core's DRC in the PDK's deck, its LVS and one row on the core alone.
+
+## Recorded runs outside CI
+
+Longer runs are make targets. Each one below names its own run and commit.
+
+### make mismatch
+
+The trim bench, with the untrimmed threshold bisected too, ran on 50 mismatch samples at each of tt, ss_cold and ff_hot on the extracted core, with the circuits and benches of commit 8e03a0f. No run stopped. One deck at ss_cold stopped on 'timestep too small' and finished when the bench ran it again. The run took 18.1 min wall on 7 cores and 120 CPU minutes, 48 CPU seconds a sample.
+
+| Corner | Untrimmed offset, rms | Residual after trim, worst | Residual, rms | Samples above 0.5 mV |
+|---|---|---|---|---|
+| tt | 1.91 mV | 0.459 mV | 0.224 mV | 0 |
+| ss_cold | 2.31 mV | 0.479 mV | 0.230 mV | 0 |
+| ff_hot | 2.22 mV | 0.518 mV | 0.252 mV | 1 |
+
+The trimmed converter ran on 4 mismatch samples at ss_cold in the same target. Every sample converted a quarter LSB either side of mid-scale to 511 and 512 (0 LSB of error), with trim codes from 3 to 20.
+
+### make trim-drift
+
+Ten mismatch samples of the extracted core were trimmed at tt and 27 C, and their thresholds were bisected again at -40 and 125 C with the same code (commit 8e03a0f). The residual was at most 0.38 mV at 27 C, 1.28 mV at -40 C and 0.58 mV at 125 C. Every threshold moved up when cold, by 0.45 mV on average, so the shift is systematic. The worst case is above the 1 mV that the plan allows a trim made once at power-up, and it stays open in `signoff/pending` under `trim_drift`. `doc/notes/trim-drift-extracted.md` traces it to unbalanced wiring on the latch's internal nodes.
+
+### make crossings
+
+Each block's shortest bench ran at five crossings of the ranges on the extracted core, with the circuits of commit 9a1b0c7: ss, -40 C, 1.08 V with bcs passives (ss_cold_bcs); ff, 125 C, 1.08 V with bcs passives (ff_hot_low) and with wcs passives at 1.32 V (ff_hot_wcs); sf, -40 C, 1.08 V (sf_cold); fs, 125 C, 1.08 V (fs_hot). The trim curve then took one more halving at each point than it does now.
+
+| Row | Limit | Worst over the crossings | Where |
 |---|---|---|---|
-| offset_trimmed | at most 1 mV | 0.732 mV | ss_cold, worst of 10 mismatch samples a corner (tt 0.34, ff_hot 0.63) |
-| offset_trimmed_stretch | at most 0.5 mV | 0.732 mV, missed by 3 of 30 samples | ss_cold |
-| decision_time | at most 15 ns | 1.08 ns | ss_cold |
-| comparator_noise | at most 0.4 mV rms | 0.30 mV rms | ff_hot (tt 0.25, ss_cold 0.22) |
-| sample_settling | at most 0.5 LSB | 1.2e-7 LSB | ss_cold |
-| dc_sweep_typical | at most 1 LSB | 0 LSB | tt |
-| dc_sweep | at most 1.5 LSB | 0 LSB | every corner |
-| bias_startup | at most 10 us | 1.34 us | ss_cold (tt 0.95, ff_hot 0.87) |
-| power | at most 200 uW | 48.5 uW | tt |
-| top_plate_hold (own row) | at most 0.25 LSB | 0.121 LSB | ff_hot at 1.08 and 1.32 V |
-| top_switch_stress (own row) | at most 1.45 V | 1.41 V | ff_hot |
-| preamp_gain (own row) | 3.5 to 4.5 | 3.93 to 4.10 | every corner |
-| preamp_bandwidth (own row) | at least 20 MHz | 26.4 MHz | ss_cold (up to 33.5 at ff_hot) |
-| preamp_headroom (own row) | at least 0.1 V | 0.109 V | ff_hot (up to 0.138 at tt) |
-| model_agreement, dnl, sndr, logic and flow rows | | not built | |
+| decision_time | at most 15 ns | 2.21 ns | ss_cold_bcs |
+| comparator_noise | at most 0.4 mV rms | 0.277 mV rms | fs_hot |
+| sample_settling | at most 0.5 LSB | 4.3e-7 LSB | ss_cold_bcs |
+| bias_startup | at most 10 us | 1.98 us | ss_cold_bcs |
+| top_plate_hold | at most 0.25 LSB | 0.121 LSB | ff_hot_low |
+| top_switch_stress | at most 1.45 V | 1.41 V | ff_hot_wcs |
+| preamp_gain | 3.5 to 4.5 | 3.70 to 4.17 | |
+| preamp_bandwidth | at least 20 MHz | 21.4 MHz | ff_hot_wcs |
+| preamp_headroom | at least 0.1 V | 0.112 V | ff_hot_low |
+| trim_step | 0.65 to 0.9 mV | 0.706 to 0.876 mV | |
+| trim_range | at least 9.75 mV | 10.6 mV | ss_cold_bcs |
+| trim_monotonic | at least 0.5 | 0.875 | ss_cold_bcs |
+| trim_step_error | at most 0.25 step | 0.141 step | ss_cold_bcs |
+| trim_half_step_low, trim_half_step_high | 0.4 to 0.6 (0.25 to 0.75 when this ran) | 0.241 and 0.774, missed | ss_cold_bcs |
+| preamp_recovery | at most 0.25 LSB | 0.118 LSB | fs_hot |
+| preamp_recovery_decisions | 0 | 1, missed | ff_hot_low and fs_hot |
 
-The trim bench also prints the trim DAC's step and range for every sample. Over the 30 samples the step was 0.67 to 0.79 mV, the range at least 9.96 mV and the untrimmed offset had an rms value of 1.3 to 1.9 mV a corner.
+The trim step above 0.9 mV at ff, 1.08 V and 125 C, seen on the first cut, became the row `trim_step_low_supply`. The two misses stay open in `signoff/pending` under `crossings`. At ff_hot_low and fs_hot a second decision after a full-scale first decision differs from that of a core that held the residue all along, while the preamp's error there is only 0.10 and 0.12 LSB, so the memory lies past the preamp.
 
-The power bench converted all three inputs correctly and measured 41.7 uW from vdd and 6.77 uW from vref, 48.5 uW in all; the vcm source exchanged 0.016 uW more, which the row does not count (CI run; `signoff sim signoff/sar_adc.toml power --corner tt` gave 48.495 uW before the whole-converter decks gained their node shunt). An earlier whole run with a 10 ns maximum time step lost one of its three gate-level decks to 'timestep too small' at a clock edge; `doc/notes/converter-run-time.md` describes that failure.
+The whole converter ran its trim search and its 16-point sweep at ff, 125 C, 1.08 V with bcs passives (ff_hot_low), with the circuits, benches and model of commit d20354a. Its worst code error was 1 LSB (limit 1.5): the point at the centre of code 3 read 4, and the point a quarter LSB below the 767/768 transition read 768. The model's codes differed from the transistors' by at most 1 LSB (limit 1), at the centre of code 3 and a quarter LSB from the transitions at 511/512 and 767/768. The run took 16.2 min and 15.5 CPU minutes.
 
-Rows that are not met, and every part of the specification that is not built yet, stand in `signoff/pending`, which CI prints.
+### make trim-curve-samples
+
+The trim curve at every level from -15 to 15 and at every search step ran on 5 mismatch samples at each of tt, ss_cold and ff_hot on the extracted core (commit 8e03a0f), 15 runs of 210 decks in 14.2 min wall on 8 cores and 90 CPU minutes. No deck stopped.
+
+| Corner | Step | Range | Smallest step between neighbours | Largest step error | Search half step |
+|---|---|---|---|---|---|
+| tt | 0.723 to 0.762 mV | at least 10.84 mV | 0.81 step | 0.16 step | 0.385 to 0.563 |
+| ss_cold | 0.687 to 0.732 mV | at least 10.25 mV | 0.88 step | 0.16 step | 0.429 to 0.576 |
+| ff_hot | 0.775 to 0.820 mV | at least 11.62 mV | 0.81 step | 0.16 step | 0.385 to 0.563 |
+
+Every sample meets the step, range, monotonicity and step-error rows. The search half step came out at 0.385 of the local step on 3 of the 15 samples, below the rows' 0.4, which is about one resolution step of the bisection; these misses stay open in `signoff/pending` under `trim_half_step_samples`.
+
+### make error-budget and make plots
+
+`make error-budget` measures each error term of the SNDR with the model, and `doc/error_budget.md` holds its results. `make plots` draws the datasheet's plots from a DNL run on 64 draws, an SNDR run at tt and the runs of `make mismatch`.
+
 
 ## Getting started
 
-The tools that the project needs are on the machine image: ngspice 45 with d_cosim, Icarus Verilog, Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list.
+The tools that the project needs are on the machine image: ngspice 45 with d_cosim, Icarus Verilog, Yosys, Magic, KLayout, OpenROAD with the stock OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list.
 
-To run the whole converter at the typical corner and print its trim search and codes:
-
-```
-make setup converter-tt
-```
-
-To run the unit tests and the whole sign-off run (this is what CI runs):
+To run the unit tests and both sign-off runs (this is what CI runs):
 
 ```
 make setup test
 ```
 
-Both commands build what they need from source first: the gm/ID tables, the capacitor DAC netlist check, the logic for d_cosim and its gate netlist.
+To run the whole converter at the typical corner and print its trim search, codes and model codes:
+
+```
+make setup converter-tt
+```
+
+Both build what they need from source first: the gm/ID tables, the capacitor DAC netlist check, the logic for d_cosim, its gate netlist, and the comparator layout.
 
 ## Blocks
 
-| file | block |
+| File | Block |
 |---|---|
-| `spice/bias.spice` | constant-gm beta multiplier with an rppd resistor and a start-up branch; vbn is its reference diode (the gate voltage of a unit sink), vbt biases the preamp and replica tails at half the unit current |
-| `spice/sampler.spice` | bottom-plate transmission gates and the top-plate switch, one side |
+| `spice/bias.spice` | constant-gm beta multiplier with an rppd resistor and a start-up branch; vbt biases the preamp and replica tails |
+| `spice/sampler.spice` | bottom-plate transmission gates and the bootstrapped top-plate switch, one side |
 | `spice/cdac.spice` | 1024 cap_cmim units and the reference switches, one side (generated by `scripts/gen_cdac.py`) |
-| `spice/preamp.spice` | NMOS pair with rppd loads, gain near 4 |
-| `spice/trimdac.spice` | signed 4-bit current DAC with a half-unit search step, unit current from a replica transconductor |
+| `spice/preamp.spice` | NMOS pair with tapped rppd loads, gain near 4 |
+| `spice/trimdac.spice` | signed 4-bit current DAC with a half-unit search step, steered into the load taps, unit current from a replica of the input pair |
 | `spice/latch.spice` | StrongARM latch with a NAND set-reset latch |
 | `spice/comparator.spice` | preamp, trim DAC and latch connected |
 | `spice/sar_adc.spice` | the analog core: bias, both samplers and arrays, comparator |
+| `layout/comparator.tcl` | Magic script that draws the comparator core from the PDK's device generators |
 | `rtl/sar_logic.sv` | SAR sequencing, DAC codes and output register |
+| `flow/` | the SAR logic's configuration and constraints for the stock OpenROAD flow |
+| `model/sar_adc_model.sv` | real-number model of the converter around `rtl/sar_logic.sv` |
 
 The preamp is sized by the gm/ID method. `make gmid` sweeps sg13_lv devices in ngspice and tabulates gm, ID, Cgg and ro against gm/ID for each length, and `make preamp-sizing` prints each step of the preamp's sizing.
 
 ## Benches
 
-| bench | kind | what it runs |
+| Bench | Kind | What it runs |
 |---|---|---|
 | `sampler` | deck | full-scale step to mid-scale through 1 kohm at ss_cold, and the tracking time constant at nine input levels |
-| `preamp` | deck | preamp gain, its bandwidth loaded by the whole comparator core (trim DAC with its codes at zero, wire loads, latch), and the tail's headroom |
+| `preamp` | deck | preamp gain, its bandwidth loaded by the whole comparator core, and the tail's headroom |
 | `top_hold` | deck | top-plate drift in the first decision's cycle at ff_hot, 1.08 and 1.32 V |
-| `decision` | deck | comparator core at 1 mV overdrive |
+| `decision`, `recovery` | command | comparator core at 1 mV overdrive, and one bit after a full-scale decision, both about the core's own threshold |
 | `noise` | deck | `.noise` of the preamp, and of the latch pair referred through the preamp gain |
-| `startup` | deck | bias from a supply and reference ramp starting at zero, loaded by the whole comparator core; the figure is the settling of the current that the core draws |
+| `startup` | deck | bias from a supply and reference ramp, loaded by the whole comparator core |
 | `trim` | command | comparator core with seeded noise, the host's trim search with votes, residual offset by bisection |
-| `converter` | command | whole converter with the SAR RTL in Icarus through d_cosim: trim search, then a 16-point DC sweep at code centres |
-| `power` | command | whole converter with the logic as its sg13g2 gate netlist in transistors, three conversions at tt, each the first after reset in a deck of its own; it also prints the power exchanged with vcm, which is not part of the row |
+| `trim_curve`, `trim_ends` | command | thresholds beside every carry and at every search step of the trim DAC; levels 0 and ±15 alone at the low supply |
+| `converter` | command | whole converter with the SAR RTL in Icarus through d_cosim: trim search, a 16-point DC sweep, then the model's codes for the same points |
+| `converter_trimmed` | command | whole converter on two mismatch samples at ss_cold: trim search, then a quarter LSB either side of mid-scale |
+| `power` | command | whole converter with the logic as its sg13g2 gate netlist in transistors, one conversion at tt |
+| `dnl` | command | the arrays of one capacitor draw, then every transition of the model by bisection |
+| `sndr` | command | every model parameter from block runs at the corner, then a coherent sine near Nyquist through the model |
+| `logic` | command | self-checking testbench around the model and the SAR RTL, and the reset test, in Icarus |
+| `flow` | command | the SAR logic through the stock OpenROAD flow, routed, timed at the slow and fast corners with a 5 % derate |
 
-Comparator noise is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in a transient.
+Comparator noise is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in a transient. `scripts/kit_rules.py` measures the substrate-tie distance (LU.b) and the wide-metal spacing rules on the drawn core in KLayout, and `make test` runs it.
 
 ## Run times
 
-The plan sets CPU-time targets, and every one is missed. The times below were measured in the CI run, with all benches side by side on 8 cores, unless another run is named.
+The whole CI run of commit 1cced83 (`.ci/run` on a clean clone, with `signoff run -j 8` on 8 cores) took 21.8 min wall and 114.2 CPU minutes (6751.6 s user and 99.1 s system, from `/usr/bin/time` around `.ci/run`), within the 150 CPU minutes that a machine with 2 cores can finish inside CI's 120 minutes. Each bench runs one ngspice process at a time, and signoff runs one bench a core, so no more ngspice runs than cores are ever active.
 
-| Run | Target | Measured |
-|---|---|---|
-| converter, one corner | 10 min on one core | 30.6 to 32.8 min wall in the CI run: five trim decks one after another, then four sweep decks side by side; 19.9 min wall at ss_cold alone (`signoff sim ... converter --corner ss_cold`) |
-| power, three conversions | 5 min | three decks of 34.5 to 35.6 min side by side in the CI run; finished within 27 min beside the trim bench (`signoff sim ... power --corner tt`) |
-| trim, one sample | 1 min | 180 to 239 s in the CI run, about 16 decks a sample; one deck alone took 13.6 s at tt |
-| whole `signoff run` on 8 cores | 30 min | 48.9 min wall for its rows (2935 s), with up to 15 decks at once on 8 cores; CPU time was not recorded. Earlier whole runs took 31.6 min (before the preamp rows, with a 10 ns maximum step), 36.3 min (before the preamp tail moved to half density and the node shunt) and 66.6 min (commit cae8c84, same circuits, on the same 8 cores) |
+The table gives each bench's ngspice analysis time in that run, summed from ngspice's own report of each deck, and its wall time where the bench prints it. The analysis time leaves out the parsing of each deck, which adds a third to a half for the comparator benches, whose decks are short.
 
-The gate-level logic costs most: alone, its 180 sg13g2 cells took 75 to 100 s for each microsecond simulated. The whole-converter decks run with trtol 1 and reltol 1e-4, because looser settings either moved a code or stopped on 'timestep too small'.
+| Bench | Corner | Runs | ngspice analysis | Wall for one run |
+|---|---|---|---|---|
+| converter (trim search, sweep and the model's block runs) | tt, ss_cold, ff_hot | 1 each | 944, 977, 924 s | 16.3, 17.0, 16.0 min |
+| converter_trimmed | ss_cold | 2 samples | 385 s | 3.3 min |
+| power | tt | 1 | 529 s | about 9 min |
+| trim | tt, ss_cold, ff_hot | 10 samples each | 151, 206, 124 s | 36, 42, 32 s |
+| trim_curve | tt, ss_cold, ff_hot | 1 each | 147, 180, 150 s | 223, 257, 230 s |
+| trim_ends | ff_hot at 1.08 V | 1 | 30 s | |
+| recovery | ss_cold, ff_hot | 1 each | 77, 46 s | |
+| decision | ss_cold | 1 | 50 s | |
+| sampler | ss_cold, ff_hot | 1 each | 13, 12 s | |
+| sndr | tt, ss_cold, ff_hot | 1 each | 68, 79, 64 s | 116, 137, 116 s CPU in all |
+| dnl | tt | 64 samples | no transient | 3.1 s CPU a sample |
+| logic | | 1 | | 6 s CPU |
+| flow | | 1 | | 78 s wall, 90 s CPU |
+| preamp, noise, startup, top_hold | every corner | 1 each | under 1 s each | |
+
+The trim curve's CI part takes about 12.6 CPU minutes with its decks' parsing, above the 10 minutes aimed at for it, because each of its 130 decks a corner reads the extracted core again. The faults took 108 s in all, and the pytest suite 20 s.
+
+The plan's CPU-time targets are missed for the whole converter (10 min on one core a corner, 16 to 17 min here) and for the gate-level power deck (5 min, about 9 min here), and met for the trim bench (1 min a sample, 32 to 42 s here).
 
 ## Documents
 
-`doc/design_review.rst` holds the cases found in the review of the plan and the runs that cover them. `doc/notes/` keeps one short note for each design failure met, with its cause and fix.
+`doc/datasheet.md` describes the IP for its user. `doc/error_budget.md` splits the SNDR into its error terms, each measured by the model alone. `doc/design_review.rst` holds the cases found in the reviews of the plan and of the first cut and the runs that cover them. `doc/notes/` keeps one short note for each design failure met, with its cause and fix.

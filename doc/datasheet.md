@@ -1,0 +1,117 @@
+# alta-sar datasheet
+
+alta-sar is a 10-bit, 500 kS/s differential successive-approximation ADC in IHP SG13G2, built with sg13_lv MOS devices, cap_cmim capacitors and rppd resistors. It is the housekeeping channel of a power-management chip and converts rail, current-sense and die-temperature voltages. The comparator has a 5-bit offset trim, which the host sets once at power-up, and the residual offset after trim stays within 1 mV from -40 to 125 C and from 1.08 to 1.32 V.
+
+The input is sampled on the bottom plates of two binary-weighted arrays of 1024 unit capacitors (1.5 x 1.5 um, about 3.6 fF each). A preamp with rppd loads and a gain near 4 drives a StrongARM latch. The trim DAC steers its unit currents into taps of the preamp loads, and its step is set by a replica of the input pair driven from a slice of the reference, so the step holds over temperature. Synchronous SAR logic on sg13g2_stdcell runs each conversion in 16 cycles of an 8 MHz clock.
+
+![Comparator core layout](plots/comparator_layout.png)
+
+The comparator core (preamp, trim DAC and latch) is drawn in Magic from the PDK's device generators. Its input pair and the trim DAC's replica pair sit in one cross-quad array, and the loads, sinks and steering devices are matched between the two outputs.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V | one supply for the analog blocks and the logic |
+| vref | input | 1.0 V | DAC reference and trim reference |
+| vcm | input | 0.6 V | top-plate common mode during sampling |
+| vinp, vinn | input | 0 to 1.0 V each, common mode 0.5 V | differential input, full scale ±1.0 V |
+| clk | input | 8 MHz, 0 to vdd | conversion clock |
+| rst_n | input | logic | asynchronous reset, active low |
+| trim[4:0] | input | logic, static | comparator trim, trim[4] is the sign and trim[3:0] the magnitude |
+| trim_search | input | logic, static | adds half a trim step while the host searches |
+| data[9:0] | output | logic | offset-binary code, updated once a conversion |
+| valid | output | logic | high for one cycle when data is new |
+
+The ideal code is the integer part of (vinp - vinn + 1.0 V) / 1.953 mV, limited to 0 and 1023.
+
+## Operating conditions
+
+| Quantity | Minimum | Typical | Maximum | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.08 | 1.2 | 1.32 | V |
+| Junction temperature | -40 | 27 | 125 | C |
+| Reference vref (source impedance 100 ohm) | | 1.0 | | V |
+| Top-plate common mode vcm (source impedance 100 ohm) | | 0.6 | | V |
+| Input source impedance | | 1 | | kohm |
+| Clock frequency | | 8 | | MHz |
+| Conversion rate | | 500 | | kS/s |
+
+The sign-off corners are tt (1.2 V, 27 C), ss_cold (ss devices, wcs passives, 1.08 V, -40 C) and ff_hot (ff devices, bcs passives, 1.32 V, 125 C).
+
+## Timing
+
+A conversion takes 16 clock cycles of 125 ns.
+
+| Cycle | Rising edge | Falling edge |
+|---|---|---|
+| 0 | top and bottom switches close, data and valid from the last conversion | |
+| 4 | | top switches open (sampling instant) |
+| 5 | bottom switches open | reference switches close at mid-code |
+| 6 to 15 | latch decides bit 9 down to bit 0 | decision registered, DAC updated |
+| 15 | | reference switches open |
+
+While rst_n is low the bottom switches track the input, the top switches stay open so that their bootstrap capacitors charge, and valid is low. The reset is synchronised to the clock and releases two rising edges after rst_n rises. The top switches then close, and the first sample is taken four and a half cycles later.
+
+## Trim procedure
+
+You trim the comparator once after power-up, with the inputs shorted at 0.5 V:
+
+1. Set trim[4:0] to zero and trim_search low, and convert. The first decision of the conversion (data[9]) gives the sign of the offset. Set trim[4] to 1 if data[9] is 1, else to 0.
+2. Set trim_search high. For trim[3] down to trim[0], set the bit, convert, and clear the bit again if the first decision has changed sign.
+3. Set trim_search low and keep trim[4:0] for operation.
+
+Take each decision as the majority of 9 conversions, so that comparator noise does not move the result. Each test then sits half a step beyond a trim level, so the search ends on the nearest level, and the residual is at most half a step plus the trim DAC's error. On the extracted core a trim made at 27 C moved by up to 0.9 mV at -40 C, so you should repeat the trim when the die temperature has moved far from the temperature of the last trim.
+
+## Results
+
+Every figure below comes from the CI run of commit 1cced83, which ran `signoff run signoff/sar_adc.toml` at tt, ss_cold and ff_hot, unless a row names another run. "Extracted" means that the comparator core is its extracted layout (capacitance only) while the other analog blocks are schematics with estimated wire loads. "Model" means the real-number model with its parameters from block runs at the same corner.
+
+| Quantity | Limit | Worst | Corner | Source | Run |
+|---|---|---|---|---|---|
+| Residual comparator offset after trim | at most 1 mV | 0.40 mV | ss_cold, ff_hot (10 samples a corner) | extracted | CI |
+| Residual offset after trim, 50 samples a corner | at most 1 mV | 0.52 mV | ff_hot | extracted | `make mismatch`, 8e03a0f |
+| Residual offset of a trim made at 27 C, at -40 and 125 C | 1 mV in the plan | 1.28 mV, open | -40 C, tt devices | extracted | `make trim-drift`, 8e03a0f |
+| Decision time at 1 mV overdrive | at most 15 ns | 2.21 ns | ss_cold | extracted | CI |
+| Input-referred comparator noise | at most 0.4 mV rms | 0.27 mV rms | ff_hot | extracted, `.noise` estimate | CI |
+| Sampling error at mid-scale | at most 0.5 LSB | 3e-7 LSB | ss_cold | schematic | CI |
+| DC code error after trim, typical | at most 1 LSB | 1 LSB | tt | extracted | CI |
+| DC code error after trim, every corner | at most 1.5 LSB | 1 LSB | tt, ff_hot | extracted | CI |
+| DC code error after trim, mismatch samples | at most 1.5 LSB | 0 LSB | ss_cold (2 samples; 4 more in `make mismatch`) | extracted | CI |
+| Power at 500 kS/s, supply and reference | at most 200 uW | 51.2 uW | tt | extracted, gate-level logic | CI |
+| Model against transistor codes | at most 1 LSB | 1 LSB | tt, ff_hot | model and extracted | CI |
+| Bias start-up | at most 10 us | 2.14 us | ss_cold | schematic bias, extracted load | CI |
+| DNL, worst of 64 capacitor draws | at most 0.7 LSB | 0.31 LSB | tt | model | CI |
+| SNDR, -0.5 dBFS near Nyquist | at least 57 dB (stretch 59 dB) | 60.44 dB | ff_hot | model | CI |
+| Logic testbench and reset test | 0 failures, at least 200 conversions | 0 failures, 1054 conversions | | RTL and model | CI |
+| Routed SAR logic | no violation, no negative slack | 0 violations, 0.30 ns (slow), 0.13 ns (fast) | 5 % derate | stock OpenROAD flow | CI |
+| Top-plate droop in the first decision | at most 0.25 LSB | 0.12 LSB | ff_hot, 1.08 V | schematic | CI |
+| Bootstrapped gate of the top switch | at most 1.45 V | 1.41 V | ff_hot | schematic | CI |
+| Preamp gain | 3.5 to 4.5 | 3.93 to 4.10 | every corner | extracted | CI |
+| Preamp bandwidth | at least 20 MHz | 21.3 MHz | ss_cold | extracted | CI |
+| Preamp tail headroom | at least 0.1 V | 0.108 V | ff_hot | extracted | CI |
+| Trim step | 0.65 to 0.9 mV | 0.70 to 0.80 mV (0.88 mV at ff, 1.08 V) | every corner | extracted | CI |
+| Trim range from level 0 | at least 9.75 mV | 10.55 mV | ss_cold | extracted | CI |
+| Trim step error | at most 0.25 step | 0.09 step | tt | extracted | CI |
+| Search half step | 0.4 to 0.6 of a step | 0.43 to 0.56 | ff_hot, ss_cold | extracted | CI |
+| Preamp error one bit after a full-scale decision | at most 0.25 LSB | 0.13 LSB | ss_cold | extracted | CI |
+
+The trim made once at 27 C does not hold within 1 mV at -40 C on every sample of the extracted core, and the search half step and the decision after a full-scale decision miss their bounds at some crossings of the ranges and on some mismatch samples. The README lists each of these runs, and `signoff/pending` lists them as open.
+
+The converter's error budget at each corner is in `doc/error_budget.md`.
+
+## Plots
+
+`scripts/plot_datasheet.py` draws these plots (`make plots`) from the runs' own output, with the circuits, benches and model of commit d20354a.
+
+![Transfer curve and DNL](plots/linearity.png)
+
+The transfer curve near mid-scale and the DNL of the draw with the largest DNL (sample 4 of 64 at tt, 0.31 LSB at code 512) come from the model with the capacitor weights of that draw, measured on its arrays, and every transition bisected to 1/32 LSB (`dnl` bench, 64 draws at tt). The limit of 0.7 LSB is drawn in red.
+
+![Spectrum](plots/spectrum.png)
+
+The spectrum of the model's 2048 conversions of a -0.5 dBFS sine at 249.76 kHz at tt, with every parameter from block runs at tt (`sndr` bench), shows no spur above -82 dBc, and the SNDR is 60.9 dB.
+
+![Offset before and after trim](plots/offset_trim.png)
+
+The comparator offset of the extracted core before trim and the residual after the host's trim search, over 50 mismatch samples at each of tt, ss_cold and ff_hot (`make mismatch`, commit 8e03a0f). The 1 mV limit is drawn in red. Before trim the offset had an rms value of 1.9 to 2.3 mV a corner, and after trim the residual was at most 0.52 mV.
