@@ -54,12 +54,8 @@ def main():
     # Report code and power
     found = adcbench.read_codes(values, 1, vdd)[0]
     print(f"input {codes.code_centre(TARGET) * 1e3:+9.3f} mV: ideal {TARGET:4d}, code {found:4d}")
-    # Allow one code of offset
-    # Trim stays at zero in this deck, so the extracted core's own offset (a third of an
-    # LSB at tt) and the converter's error may move the code by one. Further off, the
-    # gate-level conversion has failed.
-    if abs(found - TARGET) > 1:
-        raise RuntimeError(f"the conversion read {found}, more than one code from {TARGET}")
+    if found != TARGET:
+        raise RuntimeError(f"the conversion read {found}, not {TARGET}")
     supply = codes.supply_power([(vdd, values["vdd_current"])])
     reference = codes.supply_power([(levels["vref"], values["vref_current"])])
     print(f"supply_uw = {supply * 1e6:.3f}")

@@ -10,4 +10,4 @@ Both decks run from a command (`benches/threshold_deck.py`) that first bisects t
 
 ## Power bench
 
-The power bench runs one conversion without a trim search, at the centre of code 300. With the extracted core the CI run of e0d2c80 read 301 at tt and the bench stopped. The core's own offset moves the code by up to one there, so the bench now stops only when the code is more than one from 300.
+The power bench runs one conversion without a trim search, at the centre of code 300. With the extracted core the CI run of e0d2c80 read 301 at tt and the bench stopped. The bench was first made to accept one code of error, on the belief that the core's own offset moved the code. The cause was the unboosted top switch of the first conversion after reset (`top-switch-boost-at-reset.md`): once that was mended, the conversion read exactly 300 in the CI runs of 1cced83 and 71edffb, and the bench again requires exactly 300.
