@@ -7,3 +7,7 @@ The trimmed converter on mismatch samples at ss_cold converted -0.25 LSB about m
 ## Fix
 
 The logic keeps the top switch open while reset is asserted (sample_top is gated by the released reset), so the bootstrap capacitor charges during reset and the switch closes boosted as reset releases, four and a half cycles before the first sample. The bottom switches still track during reset.
+
+## Operating point of the gate-level deck
+
+With the top switches open during reset, the top plates float in the operating point, where only femtoamps of leakage set them (near 0.05 V). The power bench's gate-level deck then failed gmin and source stepping and fell back to a transient operating point, which the bench refuses, in the CI run of 318da43. Node sets at vcm on the top plates did not help, and node sets on the bias generator helped only at their exact values. Every whole-converter deck now starts the top plates at vcm with `.ic`, as a conversion leaves them, and the operating point converges at once by gmin stepping; the plates are free from time zero, and the top switch resets them to vcm as reset releases.
