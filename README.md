@@ -172,7 +172,7 @@ Comparator noise is an estimate from `.noise`, because ngspice has no periodic n
 
 ## Run times
 
-The whole CI run of commit 1cced83 (`.ci/run` on a clean clone, with `signoff run -j 8` on 8 cores) took 21.8 min wall and 114.2 CPU minutes (6751.6 s user and 99.1 s system, from `/usr/bin/time` around `.ci/run`), within the 150 CPU minutes that a machine with 2 cores can finish inside CI's 120 minutes. Each bench runs one ngspice process at a time, and signoff runs one bench a core, so no more ngspice runs than cores are ever active.
+The whole CI run of commit 1cced83 (`.ci/run` on a clean clone, with `signoff run -j 8` on 8 cores) took 21.8 min wall and 114.2 CPU minutes (6751.6 s user and 99.1 s system, from `/usr/bin/time` around `.ci/run`), within the 150 CPU minutes that a machine with 2 cores can finish inside CI's 120 minutes. The last CI run, of commit 6f1be30 after the power bench again required the exact code, passed in 21.3 min wall and 111.3 CPU minutes (6587.4 s user, 90.5 s system) with the same figures. Each bench runs one ngspice process at a time, and signoff runs one bench a core, so no more ngspice runs than cores are ever active.
 
 The table gives each bench's ngspice analysis time in that run, summed from ngspice's own report of each deck, and its wall time where the bench prints it. The analysis time leaves out the parsing of each deck, which adds a third to a half for the comparator benches, whose decks are short.
 
