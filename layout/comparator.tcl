@@ -156,16 +156,25 @@ proc row {x top units} {
         lassign $unit key drain gate source
         if {$key eq "space"} { continue }
         set d [dict get $dev $key]
-        if {$gate ni $gates} { lappend gates $gate }
-        foreach net [list $drain $source] { if {$net ni $sides} { lappend sides $net } }
+        if {$gate ni [split [join $gates |] |]} { lappend gates $gate }
+        foreach net [list $drain $source] { if {$net ni [split [join $sides |] |]} { lappend sides $net } }
         set high [expr {max($high, [dict get $d high])}]
         set low [expr {min($low, [dict get $d low])}]
     }
     set gates [spaced $gates]
     set sides [spaced $sides]
     set y [expr {$top - [llength $gates]*$pitch - 0.3 - $high}]
-    foreach net $gates { set gate_y($net) [expr {$top - 0.25 - [lsearch $gates $net]*$pitch}] }
-    foreach net $sides { set side_y($net) [expr {$y + $low - 0.45 - [lsearch $sides $net]*$pitch}] }
+    set spans {}
+    foreach slot $gates k [lsearch -all $gates *] {
+        set ty [expr {$top - 0.25 - $k*$pitch}]
+        if {[string index $slot 0] eq "="} { lappend spans [string range $slot 1 end] $ty; continue }
+        foreach net [split $slot |] { set gate_y($net) $ty }
+    }
+    foreach slot $sides k [lsearch -all $sides *] {
+        set ty [expr {$y + $low - 0.45 - $k*$pitch}]
+        if {[string index $slot 0] eq "="} { lappend spans [string range $slot 1 end] $ty; continue }
+        foreach net [split $slot |] { set side_y($net) $ty }
+    }
     set tie_y [expr {$y + $low - 0.45 - [llength $sides]*$pitch - 0.1}]
 
     if {$axis ne ""} {
@@ -202,8 +211,26 @@ proc row {x top units} {
         set left [expr {$cx + [dict get $d right] + $gap}]
     }
 
-    # Tie the body along the whole row
+    # Run the shared nets' tracks over the whole of a centred row, so that
+    # their reach towards far spines couples the same into both halves
     set right [expr {$left - $gap}]
+    foreach {net ty} $spans {
+        on_track $net $x $ty
+        on_track $net $right $ty
+    }
+    if {$axis ne ""} {
+        foreach net {clk vdd vss} {
+            foreach place {gate_y side_y} {
+                if {[info exists ${place}($net)]} {
+                    set ty [set ${place}($net)]
+                    on_track $net $x $ty
+                    on_track $net $right $ty
+                }
+            }
+        }
+    }
+
+    # Tie the body along the whole row
     set tie [lindex [lindex $units 0] 4]
     if {$tie eq ""} { set tie [expr {$pmos ? "vdd" : "vss"}] }
     set kind [expr {$pmos ? "nsubdiff" : "psubdiff"}]
@@ -305,7 +332,6 @@ proc port_label {net {name ""}} {
 device long_n sg13_lv_nmos 2 4
 device clamp sg13_lv_nmos 1 0.5
 device latch_pair sg13_lv_nmos 4 0.5 2
-device latch_tail sg13_lv_nmos 4 0.13
 device n2 sg13_lv_nmos 2 0.13
 device n1 sg13_lv_nmos 1 0.13
 device n06 sg13_lv_nmos 0.6 0.13
@@ -336,18 +362,18 @@ set x 6
 set top 160
 set top [rows $x $top {*}[lrepeat 4 [lrepeat 4 {long_n tail vbt vss}]]]
 set axis 13.5
-set gates {srp set onb on op opb rst srn}
+set gates {srp srn - - set|rst onb|opb on|op -}
 set top [rows $x $top \
-    [list [list lead $gates {outn srp_mid srp set onb vss opb rst srn srn_mid outp}] \
+    [list [list lead $gates {outn|outp srp_mid|srn_mid srp|srn set|rst onb|opb vss - - - - -}] \
         {n03 onb on vss} {n06 set onb vss} {n1 srp set srp_mid} {n1 srp_mid srn vss} {n1 outn srp vss} \
         {n1 vss srn outp} {n1 vss srp srn_mid} {n1 srn_mid rst srn} {n06 vss opb rst} {n03 vss op opb}] \
-    [list [list lead $gates {outn srp set onb vdd opb rst srn outp}] \
+    [list [list lead $gates {outn|outp srp|srn set|rst onb|opb vdd - - - -}] \
         {p06 onb on vdd} {p12 set onb vdd} {p1 srp set vdd} {p1 srp srn vdd} {p2 outn srp vdd} \
         {p2 vdd srn outp} {p1 vdd srp srn} {p1 vdd rst srn} {p12 vdd opb rst} {p06 vdd op opb}]]
-set top [rows $x $top {{lead {on clk op} {vdd - dq op on dp - -}}
+set top [rows $x $top {{lead {=clk on - op clk} {dp|dq - on|op - vdd - - -}}
     {p1 dp clk vdd} {p1 on clk vdd} {p2 on op vdd} {p2 vdd on op} {p1 vdd clk op} {p1 vdd clk dq}}]
-set top [rows $x $top {{lead {op amp_p clk amp_n on} {vss dp on latch_tail op dq - -}}
-    {n2 on op dp} {latch_pair dp amp_p latch_tail} {latch_tail latch_tail clk vss} {latch_pair dq amp_n latch_tail} {n2 dq on op}}]
+set top [rows $x $top {{lead {=clk - op - amp_p|amp_n - on - clk} {dp|dq on|op - latch_tail vss - - -}}
+    {n2 on op dp} {latch_pair dp amp_p latch_tail} {n2 latch_tail clk vss} {n2 vss clk latch_tail} {latch_pair dq amp_n latch_tail} {n2 dq on op}}]
 set axis {}
 set outputs $top
 
