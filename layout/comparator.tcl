@@ -137,7 +137,9 @@ proc spaced {nets} {
 # Place a row of transistors below the line top
 # Each unit is {key drain gate source ?body?}; fingers alternate drain and
 # source. A first unit {lead gates sides} sets the order of those tracks,
-# and a unit {space w} leaves w um free.
+# and a unit {space w} leaves w um free. In the order, - is a free slot,
+# a|b puts a left and b right of the axis in one slot, and =net runs a
+# track of net over the whole row with no stub.
 # Where axis is set, the row is centred on it. The body defaults to vss, or to vdd for a pmos row. The well of a
 # pmos row joins that of a pmos row just above on the same net.
 # Gate tracks lie above the row, then source and drain tracks and a tie
@@ -355,9 +357,13 @@ load comparator
 # The latch's logic rows lead, its core follows, and its input row ends
 # just above the pair. Its rows are centred on one axis, its halves
 # mirrored about it (the right half's units name source before drain), and
-# its spines stand on the axis, so that both halves' tracks run equally far. The core's tracks are ordered so that on and op,
-# and dp and dq, see mirrored neighbours, each pair's order turned over
-# between its two rows.
+# its spines stand on the axis, so that both halves' tracks run equally far.
+# Mirrored nets share a slot, so each sees the same neighbours at the same
+# distance. The cross-coupled on and op must cross the axis on gate tracks
+# of their own; each core row has a clock track on either side of them at
+# the same distance, and the preamp outputs' slot lies midway between them.
+# The tail is two mirrored units, drains outside, so dp and dq each face
+# a tail drain.
 set x 6
 set top 160
 set top [rows $x $top {*}[lrepeat 4 [lrepeat 4 {long_n tail vbt vss}]]]
