@@ -43,7 +43,8 @@ the covering run belongs to later work, the row says so.
      - The replica-based unit current of R2.
      - ``make trim-drift``, outside CI: on 10 mismatch samples trimmed at
        tt and 27 C, the residual with the same code was at most 0.46 mV at
-       -40 C and 0.75 mV at 125 C (schematic).
+       -40 C and 0.75 mV at 125 C (schematic); on the extracted core of
+       commit bdb5963 at most 0.79 mV at -40 C.
    * - R4
      - A transmission-gate sampler sized only to settle has a 74 to 180 ns
        time constant near mid-scale at ss_cold, and SNDR falls to about
@@ -136,9 +137,10 @@ the covering run belongs to later work, the row says so.
        starts from the operating point at its code. A trim made at 27 C is
        held at -40 and 125 C by the ``trim_drift`` bench.
      - ``trim`` and ``trim_curve`` benches; ``make trim-drift`` (outside
-       CI, recorded in the README): on the extracted core a trim made at
-       27 C left up to 1.28 mV at -40 C, which stays open in
-       ``signoff/pending``
+       CI, recorded in the README): on the extracted core of commit
+       8e03a0f a trim made at 27 C left up to 1.28 mV at -40 C; with the
+       balanced latch wiring of commit bdb5963 at most 0.79 mV on 10
+       samples at tt
    * - F3
      - The whole converter never trimmed an offset, because every
        whole-converter row ran on nominal models.

@@ -65,7 +65,9 @@ The trimmed converter ran on 4 mismatch samples at ss_cold in the same target. E
 
 ### make trim-drift
 
-Ten mismatch samples of the extracted core were trimmed at tt and 27 C, and their thresholds were bisected again at -40 and 125 C with the same code (commit 8e03a0f). The residual was at most 0.38 mV at 27 C, 1.28 mV at -40 C and 0.58 mV at 125 C. Every threshold moved up when cold, by 0.45 mV on average, so the shift is systematic. The worst case is above the 1 mV that the plan allows a trim made once at power-up, and it stays open in `signoff/pending` under `trim_drift`. `doc/notes/trim-drift-extracted.md` traces it to unbalanced wiring on the latch's internal nodes.
+Ten mismatch samples of the extracted core were trimmed at tt and 27 C, and their thresholds were bisected again at -40 and 125 C with the same code, with the layout of commit bdb5963. The residual was at most 0.44 mV at 27 C, 0.79 mV at -40 C and 0.58 mV at 125 C, inside the 1 mV that the plan allows a trim made once at power-up. The thresholds now move either way from sample to sample (sample 7: -0.21 mV at 27 C, -0.54 mV cold, +0.46 mV hot), so what is left follows each sample's mismatch. The run took about 5 min wall on 8 cores, 79 to 84 s a sample.
+
+The same run with the layout of commit 8e03a0f had left up to 1.28 mV at -40 C, with every threshold moving up when cold (by 0.45 mV on average). `doc/notes/trim-drift-extracted.md` traces that to clock and logic wiring that coupled more into one latch output than the other, and describes the balanced layout.
 
 ### make crossings
 

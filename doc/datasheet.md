@@ -71,7 +71,7 @@ Every figure below comes from the CI run of commit 1cced83, which ran `signoff r
 |---|---|---|---|---|---|
 | Residual comparator offset after trim | at most 1 mV | 0.40 mV | ss_cold, ff_hot (10 samples a corner) | extracted | CI |
 | Residual offset after trim, 50 samples a corner | at most 1 mV | 0.52 mV | ff_hot | extracted | `make mismatch`, 8e03a0f |
-| Residual offset of a trim made at 27 C, at -40 and 125 C | 1 mV in the plan | 1.28 mV, open | -40 C, tt devices | extracted | `make trim-drift`, 8e03a0f |
+| Residual offset of a trim made at 27 C, at -40 and 125 C | 1 mV in the plan | 0.79 mV | -40 C, tt devices, 10 samples | extracted | `make trim-drift`, bdb5963 |
 | Decision time at 1 mV overdrive | at most 15 ns | 2.21 ns | ss_cold | extracted | CI |
 | Input-referred comparator noise | at most 0.4 mV rms | 0.27 mV rms | ff_hot | extracted, `.noise` estimate | CI |
 | Sampling error at mid-scale | at most 0.5 LSB | 3e-7 LSB | ss_cold | schematic | CI |
