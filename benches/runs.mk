@@ -8,7 +8,7 @@ RUNS := build/runs
 
 # Trim search with the untrimmed threshold on 50 mismatch samples a corner, and
 # the trimmed converter on 4 samples at ss_cold (CI runs it on two)
-mismatch: layout
+mismatch: all layout
 	-signoff sim $(CONFIG) trim_record --corner tt,ss_cold,ff_hot --samples 50 --out $(RUNS)/mismatch_trim
 	signoff sim $(CONFIG) converter_trimmed --corner ss_cold --samples 4 --out $(RUNS)/mismatch_converter
 
@@ -23,7 +23,7 @@ trim-drift: layout
 # Shortest bench of each block at the crossings of the ranges
 CROSSINGS := ss_cold_bcs,ff_hot_low,ff_hot_wcs,sf_cold,fs_hot
 # A missed row is recorded, and the converter still runs after it (leading -)
-crossings: layout
+crossings: all layout
 	-signoff sim benches/crossings.toml sampler preamp decision noise startup top_hold recovery trim_curve \
 		--corner $(CROSSINGS) --out $(RUNS)/crossings
 	signoff sim benches/crossings.toml converter --corner ff_hot_low --out $(RUNS)/crossings_converter

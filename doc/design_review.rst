@@ -96,9 +96,9 @@ the covering run belongs to later work, the row says so.
        vss once sampling ends, so no PMOS sits above the supply.
      - Rows ``top_plate_hold`` (at ff_hot with the supply at 1.08 and
        1.32 V) and ``top_switch_stress`` (the bootstrap's largest terminal
-       voltage) of the project's configuration. Whole-converter points
-       near both ends of the range at ff_hot and 1.08 V are later work,
-       listed under ``crossings`` in ``signoff/pending``.
+       voltage) of the project's configuration; ``make crossings`` ran the
+       whole converter at ff, 125 C and 1.08 V, with points near both ends
+       of the range (1 LSB worst, README).
    * - S4
      - A search that sets a bit and tests it at m + 0.5 steps ends one
        level low, with up to 1.5 steps left.
@@ -184,6 +184,9 @@ the covering run belongs to later work, the row says so.
      - ``make crossings`` runs each block's shortest bench, and the whole
        converter at ff, 1.08 V and 125 C, at five crossings. The trim step
        exceeded 0.9 mV at ff, 1.08 V and 125 C, and that case became a row.
+       With the layout of commit 8e03a0f the decision after a full-scale
+       decision and the search half step missed at some crossings; with
+       the balanced latch wiring of commit bdb5963 every row is met there.
      - ``make crossings`` (outside CI); row ``trim_step_low_supply``
    * - X2
      - Reset held the top switch closed, so its bootstrap capacitor was

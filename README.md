@@ -71,42 +71,42 @@ The same run with the layout of commit 8e03a0f had left up to 1.28 mV at -40 C, 
 
 ### make crossings
 
-Each block's shortest bench ran at five crossings of the ranges on the extracted core, with the circuits of commit 9a1b0c7: ss, -40 C, 1.08 V with bcs passives (ss_cold_bcs); ff, 125 C, 1.08 V with bcs passives (ff_hot_low) and with wcs passives at 1.32 V (ff_hot_wcs); sf, -40 C, 1.08 V (sf_cold); fs, 125 C, 1.08 V (fs_hot). The trim curve then took one more halving at each point than it does now.
+Each block's shortest bench ran at five crossings of the ranges on the extracted core, with the layout of commit bdb5963: ss, -40 C, 1.08 V with bcs passives (ss_cold_bcs); ff, 125 C, 1.08 V with bcs passives (ff_hot_low) and with wcs passives at 1.32 V (ff_hot_wcs); sf, -40 C, 1.08 V (sf_cold); fs, 125 C, 1.08 V (fs_hot). Every row was met. The block benches took 7.5 min wall on 8 cores and 36 CPU minutes.
 
 | Row | Limit | Worst over the crossings | Where |
 |---|---|---|---|
-| decision_time | at most 15 ns | 2.21 ns | ss_cold_bcs |
-| comparator_noise | at most 0.4 mV rms | 0.277 mV rms | fs_hot |
+| decision_time | at most 15 ns | 2.11 ns | ss_cold_bcs |
+| comparator_noise | at most 0.4 mV rms | 0.276 mV rms | fs_hot |
 | sample_settling | at most 0.5 LSB | 4.3e-7 LSB | ss_cold_bcs |
 | bias_startup | at most 10 us | 1.98 us | ss_cold_bcs |
 | top_plate_hold | at most 0.25 LSB | 0.121 LSB | ff_hot_low |
 | top_switch_stress | at most 1.45 V | 1.41 V | ff_hot_wcs |
 | preamp_gain | 3.5 to 4.5 | 3.70 to 4.17 | |
-| preamp_bandwidth | at least 20 MHz | 21.4 MHz | ff_hot_wcs |
+| preamp_bandwidth | at least 20 MHz | 21.3 MHz | ff_hot_wcs |
 | preamp_headroom | at least 0.1 V | 0.112 V | ff_hot_low |
-| trim_step | 0.65 to 0.9 mV | 0.706 to 0.876 mV | |
-| trim_range | at least 9.75 mV | 10.6 mV | ss_cold_bcs |
-| trim_monotonic | at least 0.5 | 0.875 | ss_cold_bcs |
-| trim_step_error | at most 0.25 step | 0.141 step | ss_cold_bcs |
-| trim_half_step_low, trim_half_step_high | 0.4 to 0.6 (0.25 to 0.75 when this ran) | 0.241 and 0.774, missed | ss_cold_bcs |
-| preamp_recovery | at most 0.25 LSB | 0.118 LSB | fs_hot |
-| preamp_recovery_decisions | 0 | 1, missed | ff_hot_low and fs_hot |
+| trim_step | 0.65 to 0.9 mV | 0.706 to 0.872 mV | |
+| trim_range | at least 9.75 mV | 10.55 mV | ss_cold_bcs |
+| trim_monotonic | at least 0.5 | 0.875 | ff_hot_low and fs_hot |
+| trim_step_error | at most 0.25 step | 0.100 step | ss_cold_bcs |
+| trim_half_step_low, trim_half_step_high | 0.4 to 0.6 | 0.429 to 0.563 | ff_hot_low, ss_cold_bcs |
+| preamp_recovery | at most 0.25 LSB | 0.121 LSB | fs_hot |
+| preamp_recovery_decisions | 0 | 0 | every crossing |
 
-The trim step above 0.9 mV at ff, 1.08 V and 125 C, seen on the first cut, became the row `trim_step_low_supply`. The two misses stay open in `signoff/pending` under `crossings`. At ff_hot_low and fs_hot a second decision after a full-scale first decision differs from that of a core that held the residue all along, while the preamp's error there is only 0.10 and 0.12 LSB, so the memory lies past the preamp.
+The whole converter then ran its trim search and its 16-point sweep at ff_hot_low (same commit), 17.6 min wall and 16.2 CPU minutes. Its worst code error was 1 LSB (limit 1.5): a quarter LSB above the 255/256 transition read 255, and the point at the centre of code 1020 read 1019. The model's codes differed from the transistors' by at most 1 LSB (limit 1), at those two points. The first try of this run stopped because the target did not build the logic that the converter bench co-simulates; `make crossings` now builds it first.
 
-The whole converter ran its trim search and its 16-point sweep at ff, 125 C, 1.08 V with bcs passives (ff_hot_low), with the circuits, benches and model of commit d20354a. Its worst code error was 1 LSB (limit 1.5): the point at the centre of code 3 read 4, and the point a quarter LSB below the 767/768 transition read 768. The model's codes differed from the transistors' by at most 1 LSB (limit 1), at the centre of code 3 and a quarter LSB from the transitions at 511/512 and 767/768. The run took 16.2 min and 15.5 CPU minutes.
+With the layout of commit 8e03a0f two rows had missed here: at ff_hot_low and fs_hot a second decision after a full-scale first decision differed from that of a core that held the residue all along (`preamp_recovery_decisions` 1), and at ss_cold_bcs the search's half step was 0.241 and 0.774 of the local step. Both came from the latch wiring that `doc/notes/trim-drift-extracted.md` describes, whose clock coupling differed between the latch outputs: with that wiring balanced both rows are met. The trim step above 0.9 mV at ff, 1.08 V and 125 C, seen on the first cut, became the row `trim_step_low_supply`.
 
 ### make trim-curve-samples
 
-The trim curve at every level from -15 to 15 and at every search step ran on 5 mismatch samples at each of tt, ss_cold and ff_hot on the extracted core (commit 8e03a0f), 15 runs of 210 decks in 14.2 min wall on 8 cores and 90 CPU minutes. No deck stopped.
+The trim curve at every level from -15 to 15 and at every search step ran on 5 mismatch samples at each of tt, ss_cold and ff_hot on the extracted core with the layout of commit bdb5963, 15 runs of 210 decks in 18.3 min wall on 8 cores and 118 CPU minutes (the converter of `make crossings` ran beside it). No run stopped; three decks stopped on 'timestep too small' and finished when the bench ran them again (two in sample 2 at ss_cold, one in sample 2 at tt).
 
 | Corner | Step | Range | Smallest step between neighbours | Largest step error | Search half step |
 |---|---|---|---|---|---|
-| tt | 0.723 to 0.762 mV | at least 10.84 mV | 0.81 step | 0.16 step | 0.385 to 0.563 |
-| ss_cold | 0.687 to 0.732 mV | at least 10.25 mV | 0.88 step | 0.16 step | 0.429 to 0.576 |
-| ff_hot | 0.775 to 0.820 mV | at least 11.62 mV | 0.81 step | 0.16 step | 0.385 to 0.563 |
+| tt | 0.713 to 0.807 mV | at least 10.65 mV | 0.875 step | 0.10 step | 0.429 to 0.588 |
+| ss_cold | 0.677 to 0.778 mV | at least 10.06 mV | 0.875 step | 0.16 step | 0.429 to 0.611 |
+| ff_hot | 0.771 to 0.866 mV | at least 11.52 mV | 0.875 step | 0.16 step | 0.400 to 0.529 |
 
-Every sample meets the step, range, monotonicity and step-error rows. The search half step came out at 0.385 of the local step on 3 of the 15 samples, below the rows' 0.4, which is about one resolution step of the bisection; these misses stay open in `signoff/pending` under `trim_half_step_samples`.
+Every sample meets the step, range, monotonicity and step-error rows. The search half step came out at 0.611 of the local step on sample 2 at ss_cold, above the rows' 0.6, and exactly 0.400 on sample 5 at ff_hot; the bisection resolves each threshold to a sixteenth of a step, so one resolution step moves the ratio by about 0.06. The miss stays open in `signoff/pending` under `trim_half_step_samples`. With the layout of commit 8e03a0f the same run had given 0.385 to 0.576, below 0.4 on 3 of the 15 samples.
 
 ### make error-budget and make plots
 

@@ -96,7 +96,7 @@ Every figure below comes from the CI run of commit 1cced83, which ran `signoff r
 | Search half step | 0.4 to 0.6 of a step | 0.43 to 0.56 | ff_hot, ss_cold | extracted | CI |
 | Preamp error one bit after a full-scale decision | at most 0.25 LSB | 0.13 LSB | ss_cold | extracted | CI |
 
-The trim made once at 27 C does not hold within 1 mV at -40 C on every sample of the extracted core, and the search half step and the decision after a full-scale decision miss their bounds at some crossings of the ranges and on some mismatch samples. The README lists each of these runs, and `signoff/pending` lists them as open.
+On one of 15 mismatch samples of the extracted core (sample 2 at ss_cold in `make trim-curve-samples`, commit bdb5963) the search half step came out at 0.611 of the local step, above the 0.6 of its rows; the README lists the run, and `signoff/pending` lists it as open.
 
 The converter's error budget at each corner is in `doc/error_budget.md`.
 
