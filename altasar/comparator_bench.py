@@ -1,5 +1,6 @@
 """Comparator core decks for the trim benches."""
 
+import atexit
 import os
 import re
 from pathlib import Path
@@ -10,14 +11,14 @@ ROOT = Path(__file__).resolve().parents[1]
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 PINS = ("trim4", "trim3", "trim2", "trim1", "trim0", "trim_search")
 
-# One decision a slot, as the first decision of a conversion: the latch
-# clock rises once and then idles for the rest of the slot, longer than the
-# sampling phase of a conversion.
-SLOT = 1e-6
+# One decision a run, as the first decision of a conversion: the core sits
+# at its operating point for the code and input, which no earlier decision
+# has disturbed, and the latch clock rises once.
 HIGH = 61.5e-9
 EDGE = 1e-9
 FIRST_EDGE = 100e-9
-READ_AFTER = 55e-9
+READ_AT = FIRST_EDGE + 55e-9
+STOP = READ_AT + 2 * EDGE
 STEP = 2e-9
 MAX_STEP = 10e-9
 RERUN_OPTIONS = (".option reltol=5e-5", ".option trtol=1")
@@ -37,23 +38,6 @@ def pin_levels(code, search):
     """Logic levels of trim4 to trim0 and trim_search for a code."""
     trim.signed_level(code)
     return (code >> 4 & 1, code >> 3 & 1, code >> 2 & 1, code >> 1 & 1, code & 1, int(bool(search)))
-
-
-def edge_time(slot):
-    """Rising latch clock edge of a slot."""
-    return FIRST_EDGE + slot * SLOT
-
-
-def pwl(levels, scale, offset):
-    """A waveform at levels[k] through slot k, moving just after each falling clock edge.
-
-    The first level holds from time zero, so the operating point already
-    has the first slot's code and input."""
-    points = [(0.0, offset + scale * levels[0])]
-    for slot in range(1, len(levels)):
-        moves = edge_time(slot - 1) + HIGH + 2 * EDGE
-        points += [(moves, offset + scale * levels[slot - 1]), (moves + EDGE, offset + scale * levels[slot])]
-    return "pwl(" + " ".join(f"{time:.5e} {value:.9g}" for time, value in points) + ")"
 
 
 def latch_prefix(netlist):
@@ -84,14 +68,20 @@ class Bench:
         self.runs = 0
         self.reruns = 0
         self.probes = {}
+        self.sessions = {}
+        atexit.register(self.close)
 
-    def deck(self, slots):
-        """Deck for a list of (code, search, input_mv), one decision a slot."""
-        codes = [pin_levels(code, search) for code, search, _ in slots]
-        inputs = [input_mv * 1e-3 for _, _, input_mv in slots]
-        stop = edge_time(len(slots) - 1) + READ_AFTER + 2 * EDGE
+    def sources(self, code, search, input_mv):
+        """DC values of the input and trim pin sources for one decision."""
+        values = {"vinp_src": self.vcm + 0.5e-3 * input_mv, "vinn_src": self.vcm - 0.5e-3 * input_mv}
+        for pin, level in zip(PINS, pin_levels(code, search)):
+            values[f"v{pin}_src"] = self.vdd * level
+        return values
+
+    def deck(self, values, analysis=True):
+        """Deck for one decision with its sources at values; without the analysis for a session."""
         lines = [
-            "Comparator core, one decision a slot",
+            "Comparator core, one decision a run",
             self.includes,
             f".temp {self.temperature:g}" if self.temperature is not None else "",
             "* supplies, reference and clock through their source resistance",
@@ -102,23 +92,22 @@ class Bench:
             "* behind their closed reference switches",
             "xvref_wire vref 0 cap_cmim w=5u l=5u",
             "xvref_arrays vref 0 cap_cmim w=49.6u l=49.6u",
-            f"vclk_src clk_s 0 pulse(0 {{vdd}} {FIRST_EDGE - EDGE / 2:.5e} {EDGE:.1e} {EDGE:.1e} {HIGH:.5e} {SLOT:.5e})",
+            f"vclk_src clk_s 0 pulse(0 {{vdd}} {FIRST_EDGE - EDGE / 2:.5e} {EDGE:.1e} {EDGE:.1e} {HIGH:.5e} {2 * STOP:.5e})",
             "rclk clk_s clk_in 100",
             "* latch clock from a logic output cell, as in the converter, with its wire",
             "xclk_buf clk clk_in vdd 0 sg13g2_buf_2",
             "xclk_wire clk 0 cap_cmim w=3.5u l=3.5u",
             "",
             "* inputs through 1 kohm",
-            f"vinp_src inp_s 0 {pwl(inputs, 0.5, self.vcm)}",
-            f"vinn_src inn_s 0 {pwl(inputs, -0.5, self.vcm)}",
+            f"vinp_src inp_s 0 dc {values['vinp_src']:.9g}",
+            f"vinn_src inn_s 0 dc {values['vinn_src']:.9g}",
             "rinp inp_s inp 1k",
             "rinn inn_s inn 1k",
             "",
             "* trim pins from the host's register through 1 kohm",
         ]
-        for index, pin in enumerate(PINS):
-            lines += [f"v{pin}_src {pin}_s 0 {pwl([levels[index] for levels in codes], self.vdd, 0.0)}",
-                      f"r{pin} {pin}_s {pin} 1k"]
+        for pin in PINS:
+            lines += [f"v{pin}_src {pin}_s 0 dc {values[f'v{pin}_src']:.9g}", f"r{pin} {pin}_s {pin} 1k"]
         lines += [
             "",
             "* core and bias, outputs into logic inputs",
@@ -131,44 +120,77 @@ class Bench:
             "* ngspice's default truncation tolerance, which gave the same decisions",
             "* as the configuration's trtol=1 in a third less time",
             f".option trtol={TRUNCATION}",
-            f".tran {STEP:.1e} {stop:.5e} 0 {MAX_STEP:.1e}",
-            ".meas tran probe find v(vbn) at=0",
+            "* no listing of the initial transient solution, which a session would print each run",
+            ".option noinit",
         ]
-        lines += [f".meas tran decision{slot} find v(outp) at={edge_time(slot) + READ_AFTER:.5e}" for slot in range(len(slots))]
+        if analysis:
+            lines += [f".tran {STEP:.1e} {STOP:.5e} 0 {MAX_STEP:.1e}",
+                      ".meas tran probe find v(vbn) at=0",
+                      f".meas tran decision0 find v(outp) at={READ_AT:.5e}"]
         return "\n".join(lines + [".end"]) + "\n"
 
+    def session(self):
+        """The ngspice session at the bench's temperature, started on first use."""
+        if self.temperature not in self.sessions:
+            stem = "core_session" if self.temperature is None else f"core_session_{self.temperature:g}C"
+            self.sessions[self.temperature] = ngspice.Session(self.deck(self.sources(0, False, 0.0), analysis=False),
+                                                              self.folder, stem)
+        return self.sessions[self.temperature]
+
+    def close(self):
+        """End the ngspice sessions."""
+        for session in self.sessions.values():
+            session.close()
+        self.sessions = {}
+
+    def run_in_session(self, values):
+        """Probe and decision of one run in the session, with its sources altered to values."""
+        session = self.session()
+        for name, value in values.items():
+            session.command(f"alter {name} dc = {value:.9g}")
+        session.command(f"tran {STEP:.1e} {STOP:.5e} 0 {MAX_STEP:.1e}")
+        return {"probe": session.measure("tran", "probe", "find v(vbn) at=0"),
+                "decision0": session.measure("tran", "decision0", f"find v(outp) at={READ_AT:.5e}")}
+
     def decisions(self, slots, label):
-        """Decisions of one transient, True where the input lies above the threshold."""
-        self.runs += 1
-        deck, stem = self.deck(slots), f"core_{self.runs:02d}_{label}"
-
-        # Rerun a stopped deck with tighter tolerances
-        # Each takes the solver along another path. Near the threshold the
-        # latch regenerates slowly, and about one deck in a hundred stopped on
-        # 'timestep too small' there, each time at a different node.
-        for attempt, option in enumerate(("", *RERUN_OPTIONS)):
-            try:
-                found = ngspice.run(deck.replace("\n.tran ", f"\n{option}\n.tran ", 1) if option else deck,
-                                    self.folder, stem + (f"_rerun{attempt}" if attempt else ""))
-                break
-            except ngspice.SimulationError as error:
-                if "timestep too small" not in str(error).lower() or attempt == len(RERUN_OPTIONS):
-                    raise
-                self.reruns += 1
-
-        # same mismatch draw in every run at one temperature
-        # The bias generator's reference voltage at the operating point
-        # depends on its own devices' draws alone, not on the code or input.
-        first = self.probes.setdefault(self.temperature, found["probe"])
-        if abs(found["probe"] - first) > 1e-5:
-            raise ngspice.SimulationError(f"vbn at the operating point moved between runs ({first:.9g} V, then {found['probe']:.9g} V), so the runs saw different mismatch draws")
-
-        # logic levels only
+        """Decisions for a list of (code, search, input_mv), one run each, True where the input lies above the threshold."""
         result = []
-        for slot in range(len(slots)):
-            level = found[f"decision{slot}"]
+        for code, search, input_mv in slots:
+            self.runs += 1
+            values = self.sources(code, search, input_mv)
+
+            # Rerun a stopped run in a deck of its own with tighter tolerances
+            # Each takes the solver along another path. Near the threshold the
+            # latch regenerates slowly, and about one run in a hundred stopped
+            # on 'timestep too small' there, each time at a different node. The
+            # session that stopped is ended and a new one starts on the next run.
+            try:
+                found = self.run_in_session(values)
+            except ngspice.SimulationError as error:
+                if "timestep too small" not in str(error).lower():
+                    raise
+                self.sessions.pop(self.temperature).close()
+                for attempt, option in enumerate(RERUN_OPTIONS, start=1):
+                    self.reruns += 1
+                    deck = self.deck(values).replace("\n.tran ", f"\n{option}\n.tran ", 1)
+                    try:
+                        found = ngspice.run(deck, self.folder, f"core_{self.runs:02d}_{label}_rerun{attempt}")
+                        break
+                    except ngspice.SimulationError as again:
+                        if "timestep too small" not in str(again).lower() or attempt == len(RERUN_OPTIONS):
+                            raise
+
+            # same mismatch draw in every run at one temperature
+            # The bias generator's reference voltage at the operating point
+            # depends on its own devices' draws alone, not on the code or input.
+            first = self.probes.setdefault(self.temperature, found["probe"])
+            if abs(found["probe"] - first) > 1e-5:
+                raise ngspice.SimulationError(f"vbn at the operating point moved between runs ({first:.9g} V, then {found['probe']:.9g} V), so the runs saw different mismatch draws")
+
+            # logic levels only
+            level = found["decision0"]
             if 0.1 * self.vdd < level < 0.9 * self.vdd:
-                raise ngspice.SimulationError(f"decision {slot} of run {self.runs} is {level:.3f} V, not a logic level")
+                raise ngspice.SimulationError(f"the decision of run {self.runs} is {level:.3f} V, not a logic level")
             result.append(level > self.vdd / 2)
         return result
 
@@ -182,3 +204,52 @@ class Bench:
         if "input_noise_mv" not in found:
             raise ngspice.SimulationError("the noise run printed no input_noise_mv")
         return found["input_noise_mv"]
+
+
+# A deck's own first decision
+# The kit's mismatch models draw each device's deviation in the order in
+# which the netlist expands, so a deck with other devices than the bench's
+# decks (other cells, or the same ones in another order) gives its core
+# other draws, and the bench's threshold is not the deck's. A deck that
+# measures first_decision_v on outp, with its first input at
+# threshold - overdrive, is therefore bisected on its own netlist, in one
+# session with its parameters altered, and with the bench's time steps.
+OWN_BRACKET_MV = 25.0
+OWN_HALVINGS = 10
+PLACEHOLDERS = (".param threshold=0", ".param overdrive=")
+
+
+def own_threshold(bench, title, body, stem):
+    """Threshold in mV of the deck's first decision with no overdrive, on the deck's own netlist."""
+    for placeholder in PLACEHOLDERS:
+        if placeholder not in body:
+            raise ngspice.SimulationError(f"the deck {title!r} holds no line '{placeholder}...'")
+    first = re.search(r"^\.meas tran first_decision_v find v\(outp\) (at=\S+)\s*$", body, re.M | re.I)
+    tran = re.search(r"^\.tran\s+\S+\s+(\S+)", body, re.M | re.I)
+    if not first or not tran:
+        raise ngspice.SimulationError(f"the deck {title!r} has no .tran or no measure 'first_decision_v find v(outp) at=...'")
+    circuit = "\n".join(line for line in body.splitlines() if not re.match(r"\s*\.(tran|meas)", line, re.I))
+    session = ngspice.Session("\n".join([title, bench.includes, circuit]), bench.folder, stem)
+    probes = []
+
+    def decide(inputs_mv):
+        result = []
+        for value in inputs_mv:
+            session.command(f"alterparam threshold = {value * 1e-3:.9g}")
+            session.command("alterparam overdrive = 0")
+            session.command("reset")
+            session.command(f"tran {STEP:.1e} {tran[1]} 0 {MAX_STEP:.1e}")
+            probes.append(session.measure("tran", "probe", "find v(vbn) at=0"))
+            if abs(probes[-1] - probes[0]) > 1e-5:
+                raise ngspice.SimulationError(f"vbn at the operating point moved between runs of {stem} ({probes[0]:.9g} V, then {probes[-1]:.9g} V)")
+            level = session.measure("tran", "first_decision_v", f"find v(outp) {first[1]}")
+            if 0.1 * bench.vdd < level < 0.9 * bench.vdd:
+                raise ngspice.SimulationError(f"the first decision of {stem} is {level:.3f} V, not a logic level")
+            result.append(level > bench.vdd / 2)
+        return result
+
+    try:
+        return trim.bisect(decide, [-OWN_BRACKET_MV], [OWN_BRACKET_MV], OWN_HALVINGS)[0], probes[0]
+    finally:
+        session.close()
+

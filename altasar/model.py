@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from altasar import ngspice, trim
-from altasar.comparator_bench import Bench
+from altasar.comparator_bench import Bench, own_threshold
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model" / "sar_adc_model.sv"
@@ -37,8 +37,6 @@ IDEAL_TAU_NS = 1e-3
 TAU_LEVELS_MV = (0, 125, 250, 375, 500, 625, 750, 875, 1000)
 TRIMMED_BRACKET_MV = 5.0
 TRIMMED_HALVINGS = 9
-UNTRIMMED_BRACKET_MV = 25.0
-UNTRIMMED_HALVINGS = 10
 
 
 class ModelError(RuntimeError):
@@ -290,13 +288,12 @@ def trimmed_threshold(bench, seed, log=print):
 
 
 def decision_ns(bench):
-    """Decision time of the decision deck, run about the core's threshold at trim code 0."""
-    threshold = trim.bisect(lambda inputs: bench.decisions([(0, False, value) for value in inputs], "untrimmed"),
-                            [-UNTRIMMED_BRACKET_MV], [UNTRIMMED_BRACKET_MV], UNTRIMMED_HALVINGS)[0]
+    """Decision time of the decision deck, run about its own threshold at trim code 0."""
     title, body = (ROOT / "benches" / "decision.sp").read_text().split("\n", 1)
     body = body.replace(".include ../spice/comparator.spice\n", "")
     if ".param threshold=0" not in body:
         raise ModelError("benches/decision.sp holds no '.param threshold=0' to set")
+    threshold, _ = own_threshold(bench, title, body, "decision_threshold")
     body = body.replace(".param threshold=0", f".param threshold={threshold * 1e-3:.6e}")
     found = ngspice.run("\n".join([title, bench.includes, body]), bench.folder, "decision")
     if "decision_ns" not in found:

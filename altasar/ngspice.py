@@ -55,3 +55,66 @@ def run(deck, folder, stem):
         causes = [line.strip()[:200] for line in (done.stdout + done.stderr).splitlines() if ERROR.search(line)]
         raise SimulationError(f"ngspice exited with {done.returncode} ({causes[0] if causes else 'no error line'}); see {log}")
     return values(done.stdout + "\n" + done.stderr)
+
+
+class Session:
+    """One ngspice process in pipe mode that keeps its parsed circuit across runs.
+
+    Each command's output is read up to an echoed marker, written to the
+    session's log, and refused like a batch log: any error line raises
+    SimulationError. The circuit, and with it a mismatch draw, stays as
+    parsed; only what the commands alter changes between runs.
+    """
+
+    MARKER = "altasar_command_done"
+
+    def __init__(self, deck, folder, stem):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        path = folder / f"{stem}.sp"
+        path.write_text(deck if deck.endswith("\n") else deck + "\n")
+        self.log_path = folder / f"{stem}.log"
+        self.log = self.log_path.open("w")
+        self.process = subprocess.Popen(["ngspice", "-p", path.name], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.command("echo circuit loaded")
+
+    def command(self, line):
+        """Run one control command and return its output."""
+        if self.process.poll() is not None:
+            raise SimulationError(f"the ngspice session has ended; see {self.log_path}")
+        self.process.stdin.write(f"{line}\necho {self.MARKER}\n")
+        self.process.stdin.flush()
+        output = []
+        while True:
+            text = self.process.stdout.readline()
+            if not text:
+                self.log.write("".join(output))
+                self.log.flush()
+                raise SimulationError(f"ngspice ended during '{line}'; see {self.log_path}")
+            if text.strip() == self.MARKER:
+                break
+            output.append(text)
+        self.log.write("".join(output))
+        self.log.flush()
+        text = "".join(output)
+        try:
+            values(text)
+        except SimulationError as error:
+            raise SimulationError(f"{error} (during '{line}'; see {self.log_path})") from None
+        return text
+
+    def measure(self, analysis, name, spec):
+        """A .meas figure of the last run, by a meas command."""
+        found = values(self.command(f"meas {analysis} {name} {spec}"))
+        if name.lower() not in found:
+            raise SimulationError(f"measure {name} printed no value; see {self.log_path}")
+        return found[name.lower()]
+
+    def close(self):
+        """End the process, after a quit where it still runs."""
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        self.process.wait()
+        self.log.close()

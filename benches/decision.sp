@@ -15,10 +15,12 @@ rclk clk_s clk 100
 * then 1 mV over it
 * The input moves 62 ns before the second clock edge, the time the
 * converter leaves the DAC and preamp to settle. The bench's command sets
-* threshold to the core's own, bisected as a first decision after idle.
+* threshold to the core's own, bisected on this netlist as its first
+* decision with no overdrive.
 .param threshold=0
-vinp_src inp_s 0 pwl(0 {vcm+(threshold-1m)/2} 83n {vcm+(threshold-1m)/2} 84n {vcm+(threshold+1m)/2})
-vinn_src inn_s 0 pwl(0 {vcm-(threshold-1m)/2} 83n {vcm-(threshold-1m)/2} 84n {vcm-(threshold+1m)/2})
+.param overdrive=1m
+vinp_src inp_s 0 pwl(0 {vcm+(threshold-overdrive)/2} 83n {vcm+(threshold-overdrive)/2} 84n {vcm+(threshold+overdrive)/2})
+vinn_src inn_s 0 pwl(0 {vcm-(threshold-overdrive)/2} 83n {vcm-(threshold-overdrive)/2} 84n {vcm-(threshold+overdrive)/2})
 rinp inp_s inp 1k
 rinn inn_s inn 1k
 

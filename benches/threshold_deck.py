@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from altasar import ngspice, trim  # noqa: E402
-from altasar.comparator_bench import Bench  # noqa: E402
+from altasar.comparator_bench import Bench, own_threshold  # noqa: E402
 
 BRACKET_MV = 25.0
 HALVINGS = 10
@@ -24,17 +24,31 @@ def main():
     bench = Bench()
     print(f"{deck_path.name} at {os.environ.get('SIGNOFF_CORNER', '?')}", flush=True)
 
-    # Bisect the threshold at trim code 0, as a first decision after idle
-    threshold = trim.bisect(lambda inputs: bench.decisions([(0, False, value) for value in inputs], "threshold"),
-                            [-BRACKET_MV], [BRACKET_MV], HALVINGS)[0]
+    # Bisect the threshold at trim code 0 as a first decision
+    # A deck that measures its own first decision is bisected on its own
+    # netlist, whose mismatch draws are its own; the recovery deck, whose
+    # four cores draw apart on a mismatch sample, takes the bench's.
+    title, body = text.split("\n", 1)
+    body = body.replace(".include ../spice/comparator.spice\n", "")
+    probe = None
+    if "first_decision_v" in body:
+        threshold, probe = own_threshold(bench, title, body, f"{deck_path.stem}_threshold")
+    else:
+        threshold = trim.bisect(lambda inputs: bench.decisions([(0, False, value) for value in inputs], "threshold"),
+                                [-BRACKET_MV], [BRACKET_MV], HALVINGS)[0]
     print(f"threshold {threshold:+.4f} mV", flush=True)
 
     # Run the deck about it
-    title, body = text.split("\n", 1)
-    body = body.replace(".include ../spice/comparator.spice\n", "")
     body = body.replace(PLACEHOLDER, f".param threshold={threshold * 1e-3:.6e}")
-    found = ngspice.run("\n".join([title, bench.includes, body]), bench.folder, deck_path.stem)
     measures = [line.split()[2].lower() for line in body.splitlines() if line.lower().startswith(".meas")]
+    if probe is not None:
+        lines = body.rstrip().splitlines()
+        if lines[-1].strip().lower() != ".end":
+            raise ValueError(f"{deck_path} does not end on .end")
+        body = "\n".join(lines[:-1] + [".meas tran probe find v(vbn) at=0", ".end"]) + "\n"
+    found = ngspice.run("\n".join([title, bench.includes, body]), bench.folder, deck_path.stem)
+    if probe is not None and abs(found["probe"] - probe) > 1e-5:
+        raise ngspice.SimulationError(f"vbn at the operating point differs from the bisection's ({probe:.9g} V, then {found['probe']:.9g} V)")
     for name in measures:
         print(f"{name} = {found[name]:.6g}")
     print(f"threshold_mv = {threshold:.5g}")

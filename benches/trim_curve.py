@@ -36,18 +36,12 @@ def main():
     bench = Bench()
     print(f"trim curve at {os.environ.get('SIGNOFF_CORNER', '?')}", flush=True)
 
-    # Give each point decks of its own
-    # Every deck then starts from the operating point at its code, as a
-    # static trim does, and never waits for a code change to settle.
+    # Bisect several points at once
+    # Every decision is a run of its own from the operating point at its
+    # code, as a static trim is, and never waits for a code change to settle.
     def bisect(points, low, high, halvings, label):
         def decide(inputs_mv):
-            asked = list(zip(points * 2, inputs_mv))
-            decisions = {}
-            for point in points:
-                indices = [index for index, (where, _) in enumerate(asked) if where == point]
-                slots = [(code_of(point[0]), point[1], asked[index][1]) for index in indices]
-                decisions.update(zip(indices, bench.decisions(slots, label)))
-            return [decisions[index] for index in range(len(asked))]
+            return bench.decisions([(code_of(level), search, value) for (level, search), value in zip(points * 2, inputs_mv)], label)
         return dict(zip(points, trim.bisect(decide, low, high, halvings)))
 
     # Bisect the ends and level 0 from wide brackets

@@ -132,10 +132,11 @@ the covering run belongs to later work, the row says so.
        codes clock by clock, so a threshold followed another code's clock,
        unlike the first decision of a conversion.
      - medium
-     - The comparator benches take one decision a 1 us slot, after an idle
-       phase longer than a conversion's sampling phase, and every deck
-       starts from the operating point at its code. A trim made at 27 C is
-       held at -40 and 125 C by the ``trim_drift`` bench.
+     - The comparator benches take each decision in a run of its own,
+       from the operating point at its code and input, as the first
+       decision after a long idle phase (at first one decision a 1 us
+       slot, each deck at one code). A trim made at 27 C is held at -40
+       and 125 C by the ``trim_drift`` bench.
      - ``trim`` and ``trim_curve`` benches; ``make trim-drift`` (outside
        CI, recorded in the README): on the extracted core of commit
        8e03a0f a trim made at 27 C left up to 1.28 mV at -40 C; with the

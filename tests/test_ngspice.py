@@ -50,3 +50,49 @@ def test_includes_need_signoff(monkeypatch, tmp_path):
 def test_exit_names_its_cause(tmp_path):
     with pytest.raises(ngspice.SimulationError, match="nosuchcell"):
         ngspice.run(RC.replace("c1 out 0 1p", "x1 out 0 nosuchcell"), tmp_path, "rc")
+
+
+SESSION_RC = """rc step in a session
+v1 in 0 pulse(0 1 1n 1p 1p 1u 2u)
+r1 in out 1k
+c1 out 0 1p
+.end
+"""
+
+
+def test_session_keeps_the_circuit_and_its_changes(tmp_path):
+    print("RC of 1 ns, then of 2 ns after the resistor doubles")
+    session = ngspice.Session(SESSION_RC, tmp_path, "rc")
+    measure = "trig v(in) val=0.5 rise=1 targ v(out) val=0.632121 rise=1"
+    session.command("tran 1p 10n")
+    assert session.measure("tran", "tau", measure) == pytest.approx(1e-9, rel=0.02)
+    session.command("alter r1 2k")
+    session.command("tran 1p 10n")
+    assert session.measure("tran", "tau", measure) == pytest.approx(2e-9, rel=0.02)
+    session.close()
+    assert "tau" in (tmp_path / "rc.log").read_text()
+
+
+def test_session_refuses_errors(tmp_path):
+    print("session with a failed measure, then a missing vector")
+    session = ngspice.Session(SESSION_RC, tmp_path, "rc")
+    session.command("tran 1p 10n")
+    with pytest.raises(ngspice.SimulationError, match="tau"):
+        session.measure("tran", "tau", "trig v(in) val=0.5 rise=1 targ v(out) val=1.5 rise=1")
+    with pytest.raises(ngspice.SimulationError):
+        session.measure("tran", "level", "find v(nosuch) at=5n")
+    session.close()
+
+
+def test_session_on_a_bad_deck_fails(tmp_path):
+    print("session on a deck with an unknown subcircuit")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.Session(SESSION_RC.replace("c1 out 0 1p", "x1 out 0 nosuchcell"), tmp_path, "rc")
+
+
+def test_session_that_ended_fails(tmp_path):
+    print("command after the session quit")
+    session = ngspice.Session(SESSION_RC, tmp_path, "rc")
+    session.close()
+    with pytest.raises(ngspice.SimulationError):
+        session.command("tran 1p 10n")

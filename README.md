@@ -157,7 +157,7 @@ The preamp is sized by the gm/ID method. `make gmid` sweeps sg13_lv devices in n
 | `sampler` | deck | full-scale step to mid-scale through 1 kohm at ss_cold, and the tracking time constant at nine input levels |
 | `preamp` | deck | preamp gain, its bandwidth loaded by the whole comparator core, and the tail's headroom |
 | `top_hold` | deck | top-plate drift in the first decision's cycle at ff_hot, 1.08 and 1.32 V |
-| `decision`, `recovery` | command | comparator core at 1 mV overdrive, and one bit after a full-scale decision, both about the core's own threshold |
+| `decision`, `recovery` | command | comparator core at 1 mV overdrive, and one bit after a full-scale decision, both about the core's own threshold (the decision deck's bisected on its own netlist) |
 | `noise` | deck | `.noise` of the preamp, and of the latch pair referred through the preamp gain |
 | `startup` | deck | bias from a supply and reference ramp, loaded by the whole comparator core |
 | `trim` | command | comparator core with seeded noise, the host's trim search with votes, residual offset by bisection |
@@ -170,7 +170,7 @@ The preamp is sized by the gm/ID method. `make gmid` sweeps sg13_lv devices in n
 | `logic` | command | self-checking testbench around the model and the SAR RTL, and the reset test, in Icarus |
 | `flow` | command | the SAR logic through the stock OpenROAD flow, routed, timed at the slow and fast corners with a 5 % derate |
 
-Comparator noise is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in a transient. `scripts/kit_rules.py` measures the substrate-tie distance (LU.b) and the wide-metal spacing rules on the drawn core in KLayout, and `make test` runs it.
+The comparator's command benches keep one ngspice process in pipe mode a temperature (`Session` in `altasar/ngspice.py`): the core's netlist is parsed once, and each decision is a run of its own from the operating point at its code and input, with the sources altered between runs. A run that stops on 'timestep too small' is run again in a deck of its own with tighter tolerances. Comparator noise is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in a transient. `scripts/kit_rules.py` measures the substrate-tie distance (LU.b) and the wide-metal spacing rules on the drawn core in KLayout, and `make test` runs it.
 
 ## Run times
 
