@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import resource
 import subprocess
 from pathlib import Path
 
@@ -331,10 +330,7 @@ def block_parameters(folder, settings, seed, code=None, log=print):
     return values, taus, code
 
 
-def cpu_seconds():
-    """CPU seconds of this process and the runs that it waited for."""
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+cpu_seconds = ngspice.cpu_seconds
 
 
 # Parameter files

@@ -66,6 +66,8 @@ def main():
     print(f"trim_runs = {bench.runs + 1}")
     print(f"trim_reruns = {bench.reruns}")
     print(f"trim_seconds = {time.monotonic() - started:.1f}")
+    bench.close()
+    print(f"trim_cpu_seconds = {ngspice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -20,6 +20,9 @@ END_MV = 25.0
 END_HALVINGS = 9
 NEAR_STEPS = 0.5
 NEAR_HALVINGS = 4
+# The recorded sweep resolves each threshold to a 64th of a step, so the
+# search half step, a ratio of two differences, is known to about 0.03.
+NEAR_HALVINGS_ALL = 6
 
 
 def code_of(level):
@@ -57,6 +60,8 @@ def main():
         print(f"trim_range_mv = {figures['range_mv']:.5g}")
         print(f"curve_runs = {bench.runs}")
         print(f"curve_reruns = {bench.reruns}")
+        bench.close()
+        print(f"curve_cpu_seconds = {ngspice.cpu_seconds():.1f}")
         return
 
     # Bisect every other point within a step of the line
@@ -64,7 +69,8 @@ def main():
     points = [(level, False) for level in levels] + [(level, True) for level in SEARCHED]
     expected = [found[(0, False)] + step * (level - 0.5 * search * (1 if level > 0 else -1)) for level, search in points]
     found.update(bisect(points, [value - NEAR_STEPS * step for value in expected],
-                        [value + NEAR_STEPS * step for value in expected], NEAR_HALVINGS, "near"))
+                        [value + NEAR_STEPS * step for value in expected],
+                        NEAR_HALVINGS_ALL if arguments.all else NEAR_HALVINGS, "near"))
     for (level, search), value in sorted(found.items()):
         print(f"level {level:+3d} search {int(search)}: {value:+.4f} mV", flush=True)
 
@@ -80,6 +86,8 @@ def main():
     print(f"curve_runs = {bench.runs}")
     print(f"curve_reruns = {bench.reruns}")
     print(f"curve_seconds = {time.monotonic() - started:.1f}")
+    bench.close()
+    print(f"curve_cpu_seconds = {ngspice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -52,6 +52,8 @@ def main():
     print(f"trim_code = {code}")
     print(f"drift_reruns = {bench.reruns}")
     print(f"drift_seconds = {time.monotonic() - started:.1f}")
+    bench.close()
+    print(f"drift_cpu_seconds = {ngspice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
