@@ -6,7 +6,7 @@ The input is sampled on the bottom plates of two binary-weighted arrays of 1024 
 
 ![Comparator core layout](plots/comparator_layout.png)
 
-The comparator core (preamp, trim DAC and latch) is drawn in Magic from the PDK's device generators. Its input pair and the trim DAC's replica pair sit in one cross-quad array, and the loads, sinks and steering devices are matched between the two outputs.
+The comparator core (preamp, trim DAC and latch) is drawn in Magic from the PDK's device generators. Its input pair and the trim DAC's replica pair sit in one cross-quad array, and the loads, sinks and steering devices are matched between the two outputs. In the latch the mirrored nets of the two sides share their wiring tracks, each half on its own side of the axis, and the clock wiring stands at equal distances from both latch outputs, since a clock coupling that differs between them is read as an input offset that follows temperature (`doc/notes/trim-drift-extracted.md`).
 
 ## Pins
 
