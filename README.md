@@ -53,15 +53,17 @@ Longer runs are make targets. Each one below names its own run and commit.
 
 ### make mismatch
 
-The trim bench, with the untrimmed threshold bisected too, ran on 50 mismatch samples at each of tt, ss_cold and ff_hot on the extracted core, with the circuits and benches of commit 8e03a0f. No run stopped. One deck at ss_cold stopped on 'timestep too small' and finished when the bench ran it again. The run took 18.1 min wall on 7 cores and 120 CPU minutes, 48 CPU seconds a sample.
+The trim bench, with the untrimmed threshold bisected too, ran on 50 mismatch samples at each of tt, ss_cold and ff_hot on the extracted core, with the layout of commit bdb5963 and the benches of commit 421036d (one ngspice session a sample, one run a decision). No run stopped. One run at ss_cold stopped on 'timestep too small' and finished when the bench ran it again in a deck of its own. The trim part took 18 min wall on 8 cores and 133 CPU minutes, 47 to 69 CPU seconds a sample on average by corner with every core busy.
 
-| Corner | Untrimmed offset, rms | Residual after trim, worst | Residual, rms | Samples above 0.5 mV |
+| Corner | Untrimmed offset, rms (mean) | Residual after trim, worst | Residual, rms | Samples above 0.5 mV |
 |---|---|---|---|---|
-| tt | 1.91 mV | 0.459 mV | 0.224 mV | 0 |
-| ss_cold | 2.31 mV | 0.479 mV | 0.230 mV | 0 |
-| ff_hot | 2.22 mV | 0.518 mV | 0.252 mV | 1 |
+| tt | 1.62 mV (+0.68 mV) | 0.518 mV | 0.230 mV | 1 |
+| ss_cold | 1.85 mV (+0.64 mV) | 0.420 mV | 0.234 mV | 0 |
+| ff_hot | 1.69 mV (+0.75 mV) | 0.420 mV | 0.214 mV | 0 |
 
-The trimmed converter ran on 4 mismatch samples at ss_cold in the same target. Every sample converted a quarter LSB either side of mid-scale to 511 and 512 (0 LSB of error), with trim codes from 3 to 20.
+The mean of the untrimmed offset is the drawn core's own, from the wiring of the preamp outputs (`doc/notes/trim-drift-extracted.md`). With the layout of commit 8e03a0f the untrimmed offset had been 1.91 to 2.31 mV rms and the worst residual 0.518 mV.
+
+The trimmed converter ran on 4 mismatch samples at ss_cold in the same target, 3.8 min wall each side by side. Every sample converted a quarter LSB either side of mid-scale to 511 and 512 (0 LSB of error), with trim codes from 1 to 19 (levels -1 to +3).
 
 ### make trim-drift
 

@@ -70,7 +70,7 @@ Every figure below comes from the CI run of commit 1cced83, which ran `signoff r
 | Quantity | Limit | Worst | Corner | Source | Run |
 |---|---|---|---|---|---|
 | Residual comparator offset after trim | at most 1 mV | 0.40 mV | ss_cold, ff_hot (10 samples a corner) | extracted | CI |
-| Residual offset after trim, 50 samples a corner | at most 1 mV | 0.52 mV | ff_hot | extracted | `make mismatch`, 8e03a0f |
+| Residual offset after trim, 50 samples a corner | at most 1 mV | 0.52 mV | tt | extracted | `make mismatch`, 421036d |
 | Residual offset of a trim made at 27 C, at -40 and 125 C | 1 mV in the plan | 0.79 mV | -40 C, tt devices, 10 samples | extracted | `make trim-drift`, bdb5963 |
 | Decision time at 1 mV overdrive | at most 15 ns | 2.21 ns | ss_cold | extracted | CI |
 | Input-referred comparator noise | at most 0.4 mV rms | 0.27 mV rms | ff_hot | extracted, `.noise` estimate | CI |
@@ -114,4 +114,4 @@ The spectrum of the model's 2048 conversions of a -0.5 dBFS sine at 249.76 kHz a
 
 ![Offset before and after trim](plots/offset_trim.png)
 
-The comparator offset of the extracted core before trim and the residual after the host's trim search, over 50 mismatch samples at each of tt, ss_cold and ff_hot (`make mismatch`, commit 8e03a0f). The 1 mV limit is drawn in red. Before trim the offset had an rms value of 1.9 to 2.3 mV a corner, and after trim the residual was at most 0.52 mV.
+The comparator offset of the extracted core before trim and the residual after the host's trim search, over 50 mismatch samples at each of tt, ss_cold and ff_hot (`make mismatch`, commit 421036d). The 1 mV limit is drawn in red. Before trim the offset had an rms value of 1.6 to 1.9 mV a corner, and after trim the residual was at most 0.52 mV.
