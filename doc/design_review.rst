@@ -75,8 +75,9 @@ the covering run belongs to later work, the row says so.
      - high
      - The ``sampler`` bench measures the time constant at nine input
        levels at every corner it runs. The model must take that table.
-     - ``sampler`` bench; the model is later work, and the rule stands in
-       ``signoff/pending``.
+     - ``sampler`` bench; the model takes the table from the sampler's
+       levels at its corner (``tau_table`` in ``altasar/model.py``), and
+       the ``sndr`` row runs the sine through it.
    * - S2
      - A trim replica of 1/32 of the pair's size has 5.7 times the pair's
        offset sigma and spreads the step by about 34 %, which can collapse

@@ -45,7 +45,7 @@ signoff labels every row 'met on the schematic', because some blocks in each run
 
 The power bench measured 44.4 uW from vdd and 6.76 uW from vref at tt; the vcm source exchanged 0.06 uW more, which the row does not count.
 
-Rows that are not met, and every part that is not built, stand in `signoff/pending`, which CI prints. The comparator's own configuration, `signoff/comparator.toml`, checks the drawn core's DRC in the PDK's deck, its LVS and one row on the core alone.
+Rows that are not met, and every part that is not built, stand in `signoff/pending`, which CI prints. It is empty: every row of the specification is built and met, on the runs in CI and on the recorded runs below. The comparator's own configuration, `signoff/comparator.toml`, checks the drawn core's DRC in the PDK's deck, its LVS and one row on the core alone.
 
 ## Recorded runs outside CI
 
@@ -100,15 +100,15 @@ With the layout of commit 8e03a0f two rows had missed here: at ff_hot_low and fs
 
 ### make trim-curve-samples
 
-The trim curve at every level from -15 to 15 and at every search step ran on 5 mismatch samples at each of tt, ss_cold and ff_hot on the extracted core with the layout of commit bdb5963, 15 runs of 210 decks in 18.3 min wall on 8 cores and 118 CPU minutes (the converter of `make crossings` ran beside it). No run stopped; three decks stopped on 'timestep too small' and finished when the bench ran them again (two in sample 2 at ss_cold, one in sample 2 at tt).
+The trim curve at every level from -15 to 15 and at every search step ran on 5 mismatch samples at each of tt, ss_cold and ff_hot on the extracted core, with the layout of commit bdb5963 and the benches of commit 421036d, which resolve each threshold of this sweep to a 64th of a step. 15 runs of 321 decisions took 16.7 min wall on 8 cores and 106 CPU minutes. No run stopped; three runs stopped on 'timestep too small' and finished when the bench ran them again (two in sample 2 at ss_cold, one in sample 2 at tt).
 
 | Corner | Step | Range | Smallest step between neighbours | Largest step error | Search half step |
 |---|---|---|---|---|---|
-| tt | 0.713 to 0.807 mV | at least 10.65 mV | 0.875 step | 0.10 step | 0.429 to 0.588 |
-| ss_cold | 0.677 to 0.778 mV | at least 10.06 mV | 0.875 step | 0.16 step | 0.429 to 0.611 |
-| ff_hot | 0.771 to 0.866 mV | at least 11.52 mV | 0.875 step | 0.16 step | 0.400 to 0.529 |
+| tt | 0.713 to 0.807 mV | at least 10.65 mV | 0.906 step | 0.12 step | 0.441 to 0.560 |
+| ss_cold | 0.677 to 0.778 mV | at least 10.06 mV | 0.875 step | 0.18 step | 0.456 to 0.581 |
+| ff_hot | 0.771 to 0.866 mV | at least 11.52 mV | 0.875 step | 0.15 step | 0.421 to 0.529 |
 
-Every sample meets the step, range, monotonicity and step-error rows. The search half step came out at 0.611 of the local step on sample 2 at ss_cold, above the rows' 0.6, and exactly 0.400 on sample 5 at ff_hot; the bisection resolves each threshold to a sixteenth of a step, so one resolution step moves the ratio by about 0.06. The miss stays open in `signoff/pending` under `trim_half_step_samples`. With the layout of commit 8e03a0f the same run had given 0.385 to 0.576, below 0.4 on 3 of the 15 samples.
+Every sample meets every trim row, the search half step included. The same sweep with thresholds resolved to a 16th of a step had given 0.611 on sample 2 at ss_cold (commit 3ea15a6), and with the layout of commit 8e03a0f 0.385 on 3 of the 15 samples; at that resolution one step of the bisection moves the ratio by about 0.06, and the finer sweep puts sample 2 at 0.581.
 
 ### make error-budget and make plots
 
