@@ -102,7 +102,7 @@ The converter's error budget at each corner is in `doc/error_budget.md`.
 
 ## Plots
 
-`scripts/plot_datasheet.py` draws these plots (`make plots`) from the runs' own output, with the circuits, benches and model of commit d20354a.
+`scripts/plot_datasheet.py` draws these plots (`make plots`) from the runs' own output, with the circuits, layout, benches and model of commit d01d54b (the plot of the layout from its GDS by `scripts/plot_layout.py`).
 
 ![Transfer curve and DNL](plots/linearity.png)
 
@@ -110,7 +110,7 @@ The transfer curve near mid-scale and the DNL of the draw with the largest DNL (
 
 ![Spectrum](plots/spectrum.png)
 
-The spectrum of the model's 2048 conversions of a -0.5 dBFS sine at 249.76 kHz at tt, with every parameter from block runs at tt (`sndr` bench), shows no spur above -82 dBc, and the SNDR is 60.9 dB.
+The spectrum of the model's 2048 conversions of a -0.5 dBFS sine at 249.76 kHz at tt, with every parameter from block runs at tt (`sndr` bench), shows no spur above -81 dBc (SFDR 81.8 dB), and the SNDR is 60.8 dB.
 
 ![Offset before and after trim](plots/offset_trim.png)
 
