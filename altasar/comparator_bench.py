@@ -249,7 +249,7 @@ def own_threshold(bench, title, body, stem):
         return result
 
     try:
-        return trim.bisect(decide, [-OWN_BRACKET_MV], [OWN_BRACKET_MV], OWN_HALVINGS)[0], probes[0]
+        return trim.bisect(decide, [-OWN_BRACKET_MV], [OWN_BRACKET_MV], OWN_HALVINGS, rising=True)[0], probes[0]
     finally:
         session.close()
 

@@ -282,7 +282,7 @@ def trimmed_threshold(bench, seed, log=print):
     code = trim.search(test)
     log(f"trim search ends on code {code} (level {trim.signed_level(code):+d})")
     threshold = trim.bisect(lambda inputs: bench.decisions([(code, False, value) for value in inputs], "trimmed"),
-                            [-TRIMMED_BRACKET_MV], [TRIMMED_BRACKET_MV], TRIMMED_HALVINGS)[0]
+                            [-TRIMMED_BRACKET_MV], [TRIMMED_BRACKET_MV], TRIMMED_HALVINGS, rising=True)[0]
     return threshold, sigma_mv, code
 
 
@@ -303,7 +303,7 @@ def decision_ns(bench):
 def threshold_at(bench, code):
     """Comparator threshold in mV at a given trim code, noiseless."""
     return trim.bisect(lambda inputs: bench.decisions([(code, False, value) for value in inputs], "model"),
-                       [-TRIMMED_BRACKET_MV], [TRIMMED_BRACKET_MV], TRIMMED_HALVINGS)[0]
+                       [-TRIMMED_BRACKET_MV], [TRIMMED_BRACKET_MV], TRIMMED_HALVINGS, rising=True)[0]
 
 
 def block_parameters(folder, settings, seed, code=None, log=print):

@@ -58,11 +58,16 @@ def signed_level(code):
     return magnitude if code & SIGN else -magnitude
 
 
-def bisect(decide, low, high, count):
+def bisect(decide, low, high, count, rising=False):
     """Input where decide(x) flips, between low and high, after count halvings.
 
     low and high may be sequences, in which case every element is searched
     at once and decide takes and returns lists of the same length.
+
+    With rising, decide is known to be False below the flip and True above
+    it, so the bracket is not asked first. Where the halvings end at an
+    edge of the bracket, that edge is asked afterwards, and a decision
+    there that does not fit fails, as an unflipped bracket does.
     """
     if not isinstance(count, (int, np.integer)) or count < 1:
         raise ValueError(f"count must be a positive integer, not {count!r}")
@@ -79,7 +84,10 @@ def bisect(decide, low, high, count):
         return np.array([_decision(value) for value in answer])
 
     # bracket, in one call when searching many at once
-    if scalar:
+    first_low, first_high = low.copy(), high.copy()
+    if rising:
+        at_low, at_high = np.zeros(len(low), dtype=bool), np.ones(len(low), dtype=bool)
+    elif scalar:
         at_low, at_high = ask(low), ask(high)
     else:
         both = ask(np.concatenate([low, high]))
@@ -93,6 +101,13 @@ def bisect(decide, low, high, count):
         same = ask(middle) == at_low
         low = np.where(same, middle, low)
         high = np.where(same, high, middle)
+
+    # ask an edge that the halvings never left, in one call for all
+    if rising:
+        at_top = high == first_high
+        if np.any(low == first_low) or np.any(at_top):
+            if np.any(ask(np.where(at_top, first_high, first_low)) != at_top):
+                raise ValueError("the decision does not flip between low and high")
 
     found = (low + high) / 2
     return float(found[0]) if scalar else found

@@ -35,7 +35,7 @@ def main():
         threshold, probe = own_threshold(bench, title, body, f"{deck_path.stem}_threshold")
     else:
         threshold = trim.bisect(lambda inputs: bench.decisions([(0, False, value) for value in inputs], "threshold"),
-                                [-BRACKET_MV], [BRACKET_MV], HALVINGS)[0]
+                                [-BRACKET_MV], [BRACKET_MV], HALVINGS, rising=True)[0]
     print(f"threshold {threshold:+.4f} mV", flush=True)
 
     # Run the deck about it

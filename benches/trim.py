@@ -52,7 +52,7 @@ def main():
     def decide(inputs_mv):
         return bench.decisions([(codes[k % len(codes)], False, value) for k, value in enumerate(inputs_mv)], "bisect")
 
-    found = trim.bisect(decide, [-AFTER_MV, -BEFORE_MV][:len(codes)], [AFTER_MV, BEFORE_MV][:len(codes)], HALVINGS)
+    found = trim.bisect(decide, [-AFTER_MV, -BEFORE_MV][:len(codes)], [AFTER_MV, BEFORE_MV][:len(codes)], HALVINGS, rising=True)
     after = found[0]
     print(f"trimmed threshold {after:+.4f} mV", flush=True)
 

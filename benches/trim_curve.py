@@ -42,10 +42,12 @@ def main():
     # Bisect several points at once
     # Every decision is a run of its own from the operating point at its
     # code, as a static trim is, and never waits for a code change to settle.
+    # A decision rises with the input, so the bracket is asked only where
+    # the halvings end at its edge.
     def bisect(points, low, high, halvings, label):
         def decide(inputs_mv):
-            return bench.decisions([(code_of(level), search, value) for (level, search), value in zip(points * 2, inputs_mv)], label)
-        return dict(zip(points, trim.bisect(decide, low, high, halvings)))
+            return bench.decisions([(code_of(level), search, value) for (level, search), value in zip(points, inputs_mv)], label)
+        return dict(zip(points, trim.bisect(decide, low, high, halvings, rising=True)))
 
     # Bisect the ends and level 0 from wide brackets
     ends = [(0, False), (15, False), (-15, False)]

@@ -39,7 +39,7 @@ def main():
     for temperature in (None, *TEMPERATURES):
         bench.temperature = temperature
         found = trim.bisect(lambda inputs: bench.decisions([(code, False, value) for value in inputs], "residual"),
-                            [-RESIDUAL_MV], [RESIDUAL_MV], HALVINGS)[0]
+                            [-RESIDUAL_MV], [RESIDUAL_MV], HALVINGS, rising=True)[0]
         residuals.append(found)
         where = "power-up" if temperature is None else f"{temperature:g} C"
         print(f"threshold at {where}: {found:+.4f} mV", flush=True)

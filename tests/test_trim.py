@@ -217,3 +217,57 @@ def test_vote_input_refuses_garbled_input():
     for broken in ([0.1] * 8, [], [0.1, float("nan"), 0.2], [[0.1, 0.2, 0.3]]):
         with pytest.raises(ValueError):
             trim.vote_input(broken)
+
+
+def test_rising_bisect_skips_the_bracket():
+    print("rising decision, flip at 0.37 inside the bracket")
+    calls = []
+
+    def decide(x):
+        calls.append(x)
+        return x > 0.37
+
+    found = trim.bisect(decide, -1.0, 2.0, 4, rising=True)
+    assert len(calls) == 4
+    assert abs(found - 0.37) <= 3.0 / 2**5
+    assert trim.bisect(lambda x: x > -0.8, -3.0, 1.0, 30, rising=True) == pytest.approx(-0.8, abs=1e-6)
+
+
+def test_rising_bisect_asks_an_edge_it_never_left():
+    print("flip just above low and just below high: one more call each")
+    calls = []
+
+    def decide(x):
+        calls.append(x)
+        return x > -0.99
+
+    assert trim.bisect(decide, -1.0, 1.0, 4, rising=True) == pytest.approx(-1.0 + 2.0 / 32)
+    assert calls[-1] == -1.0 and len(calls) == 5
+    calls.clear()
+    decide_high = lambda x: calls.append(x) or x > 0.99  # noqa: E731
+    assert trim.bisect(decide_high, -1.0, 1.0, 4, rising=True) == pytest.approx(1.0 - 2.0 / 32)
+    assert calls[-1] == 1.0 and len(calls) == 5
+
+
+def test_rising_bisect_refuses_a_flip_outside_or_falling():
+    print("flip below low, flip above high, falling decision")
+    for decide in (lambda x: x > -5.0, lambda x: x > 5.0, lambda x: x < 0.3):
+        with pytest.raises(ValueError):
+            trim.bisect(decide, -1.0, 1.0, 6, rising=True)
+
+
+def test_rising_bisect_many_at_once():
+    print("three flips at once, one of them beyond its bracket")
+    thresholds = np.array([0.1, -0.3, 2.5])
+    calls = []
+
+    def decide(xs):
+        calls.append(len(xs))
+        return [x > t for x, t in zip(xs, thresholds)]
+
+    found = trim.bisect(decide, [-1, -1, 0], [1, 1, 5], 25, rising=True)
+    assert found == pytest.approx(thresholds, abs=1e-6)
+    assert calls == [3] * 25
+    with pytest.raises(ValueError):
+        trim.bisect(decide, [-1, -1, 0], [1, 1, 2], 25, rising=True)
+
