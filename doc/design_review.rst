@@ -126,7 +126,7 @@ the covering run belongs to later work, the row says so.
        ``trim_step_error``, ``trim_half_step_low`` and
        ``trim_half_step_high`` from thresholds bisected at the levels on
        both sides of every carry and at the first search step of every
-       bit, each point in decks of its own; ``trim_step_low_supply`` at
+       bit, each decision a run of its own; ``trim_step_low_supply`` at
        ff, 1.08 V and 125 C; ``tests/test_trim.py``
    * - F2
      - The trim bench clocked the latch nine times back to back and rotated
