@@ -4,23 +4,23 @@ alta-sar is a 10-bit, 500 kS/s differential SAR ADC with comparator offset trim,
 
 ## Results
 
-The figures below come from the CI run of commit 1cced83 (`.ci/run` on a clean clone, 8 cores), whose `signoff run signoff/sar_adc.toml` judged every row. The comparator core (preamp, trim DAC and latch) is drawn, and every row that simulates it uses its extracted netlist (capacitance only); the other analog blocks are schematics with estimated wire loads. Model rows come from the real-number model with its parameters from block runs at the same corner.
+The figures below come from the CI run of commit 58a6147 (`.ci/run` on a clean clone, 8 cores), whose `signoff run signoff/sar_adc.toml` judged every row. The comparator core (preamp, trim DAC and latch) is drawn, with the balanced latch wiring of commit bdb5963, and every row that simulates it uses its extracted netlist (capacitance only); the other analog blocks are schematics with estimated wire loads. Model rows come from the real-number model with its parameters from block runs at the same corner.
 
 | Row | Limit | Worst figure | Where | Netlist or model |
 |---|---|---|---|---|
-| offset_trimmed | at most 1 mV | 0.400 mV | ss_cold and ff_hot, 10 mismatch samples a corner (tt 0.381) | extracted core |
-| offset_trimmed_stretch | at most 0.5 mV | 0.400 mV, met | ss_cold and ff_hot | extracted core |
-| decision_time | at most 15 ns | 2.21 ns | ss_cold | extracted core |
-| comparator_noise | at most 0.4 mV rms | 0.266 mV rms | ff_hot (tt 0.225, ss_cold 0.203) | extracted core, `.noise` estimate |
+| offset_trimmed | at most 1 mV | 0.439 mV | tt, 10 mismatch samples a corner (ss_cold 0.420, ff_hot 0.225) | extracted core |
+| offset_trimmed_stretch | at most 0.5 mV | 0.439 mV, met | tt | extracted core |
+| decision_time | at most 15 ns | 2.12 ns | ss_cold | extracted core |
+| comparator_noise | at most 0.4 mV rms | 0.265 mV rms | ff_hot (tt 0.224, ss_cold 0.202) | extracted core, `.noise` estimate |
 | sample_settling | at most 0.5 LSB | 3.0e-7 LSB | ss_cold | schematic |
-| dc_sweep_typical | at most 1 LSB | 1 LSB | tt | schematic blocks, extracted core |
-| dc_sweep | at most 1.5 LSB | 1 LSB | tt and ff_hot (ss_cold 0) | schematic blocks, extracted core |
+| dc_sweep_typical | at most 1 LSB | 0 LSB | tt | schematic blocks, extracted core |
+| dc_sweep | at most 1.5 LSB | 1 LSB | ff_hot (tt and ss_cold 0) | schematic blocks, extracted core |
 | power | at most 200 uW | 51.2 uW | tt | schematic blocks, extracted core, gate-level logic |
-| model_agreement | at most 1 LSB | 1 LSB | tt and ff_hot (ss_cold 0) | model against the transistors |
+| model_agreement | at most 1 LSB | 1 LSB | every corner | model against the transistors |
 | bias_startup | at most 10 us | 2.14 us | ss_cold | schematic bias, extracted core as its load |
 | dnl | at most 0.7 LSB | 0.31 LSB | tt, worst of 64 capacitor draws | model |
-| sndr | at least 57 dB | 60.44 dB | ff_hot (tt 60.87, ss_cold 60.69) | model |
-| sndr_stretch | at least 59 dB | 60.44 dB, met | ff_hot | model |
+| sndr | at least 57 dB | 60.41 dB | ff_hot (tt 60.85, ss_cold 60.72) | model |
+| sndr_stretch | at least 59 dB | 60.41 dB, met | ff_hot | model |
 | logic_bench_failures | 0 | 0 | | RTL and model in Icarus |
 | logic_bench_checked | at least 200 | 1054 | | RTL and model in Icarus |
 | flow_violations | 0 | 0 | | routed SAR logic |
@@ -30,14 +30,14 @@ The figures below come from the CI run of commit 1cced83 (`.ci/run` on a clean c
 | top_plate_hold (own row) | at most 0.25 LSB | 0.121 LSB | ff_hot at 1.08 and 1.32 V | schematic |
 | top_switch_stress (own row) | at most 1.45 V | 1.41 V | ff_hot | schematic |
 | preamp_gain (own row) | 3.5 to 4.5 | 3.93 to 4.10 | every corner | extracted core |
-| preamp_bandwidth (own row) | at least 20 MHz | 21.3 MHz | ss_cold | extracted core |
+| preamp_bandwidth (own row) | at least 20 MHz | 21.2 MHz | ss_cold | extracted core |
 | preamp_headroom (own row) | at least 0.1 V | 0.108 V | ff_hot | extracted core |
-| trim_step (own row) | 0.65 to 0.9 mV | 0.703 to 0.798 mV | every corner | extracted core |
-| trim_step_low_supply (own row) | 0.65 to 0.9 mV | 0.876 mV | ff_hot at 1.08 V | extracted core |
+| trim_step (own row) | 0.65 to 0.9 mV | 0.703 to 0.801 mV | every corner | extracted core |
+| trim_step_low_supply (own row) | 0.65 to 0.9 mV | 0.872 mV | ff_hot at 1.08 V | extracted core |
 | trim_range (own row) | at least 9.75 mV | 10.55 mV | ss_cold | extracted core |
 | trim_monotonic (own row) | at least 0.5 step | 0.875 step | ff_hot | extracted core |
-| trim_step_error (own row) | at most 0.25 step | 0.094 step | tt | extracted core |
-| trim_half_step_low, trim_half_step_high (own rows) | 0.4 to 0.6 | 0.429 to 0.563 | ff_hot, ss_cold | extracted core |
+| trim_step_error (own row) | at most 0.25 step | 0.097 step | tt | extracted core |
+| trim_half_step_low, trim_half_step_high (own rows) | 0.4 to 0.6 | 0.429 to 0.576 | ff_hot, tt | extracted core |
 | preamp_recovery (own row) | at most 0.25 LSB | 0.135 LSB | ss_cold | extracted core |
 | preamp_recovery_decisions (own row) | 0 | 0 | ss_cold and ff_hot | extracted core |
 
@@ -176,30 +176,30 @@ The comparator's command benches keep one ngspice process in pipe mode a tempera
 
 ## Run times
 
-The whole CI run of commit 1cced83 (`.ci/run` on a clean clone, with `signoff run -j 8` on 8 cores) took 21.8 min wall and 114.2 CPU minutes (6751.6 s user and 99.1 s system, from `/usr/bin/time` around `.ci/run`), within the 150 CPU minutes that a machine with 2 cores can finish inside CI's 120 minutes. The last CI run, of commit 6f1be30 after the power bench again required the exact code, passed in 21.3 min wall and 111.3 CPU minutes (6587.4 s user, 90.5 s system) with the same figures. Each bench runs one ngspice process at a time, and signoff runs one bench a core, so no more ngspice runs than cores are ever active.
+The whole CI run of commit 58a6147 (`.ci/run` on a clean clone, with `signoff run -j 8` on 8 cores) took 24.7 min wall and 122.3 CPU minutes (7264.5 s user and 70.6 s system, from `/usr/bin/time` around `.ci/run`), within the 150 CPU minutes that a machine with 2 cores can finish inside CI's 120 minutes. The CI run of commit 064946c, before the bisections stopped asking their brackets first, passed in 25.1 min wall and 126.7 CPU minutes with the same figures. Each bench runs one ngspice process at a time, and signoff runs one bench a core, so no more ngspice runs than cores are ever active.
 
-The table gives each bench's ngspice analysis time in that run, summed from ngspice's own report of each deck, and its wall time where the bench prints it. The analysis time leaves out the parsing of each deck, which adds a third to a half for the comparator benches, whose decks are short.
+The table gives each bench's CPU time in that run: for the benches that run decks in batch, ngspice's analysis time summed from its own report of each deck, which leaves out the reading of each deck; for the comparator benches, which keep one ngspice session a temperature, and the model benches, the CPU seconds that the bench itself prints (its own and its simulators', reading included).
 
-| Bench | Corner | Runs | ngspice analysis | Wall for one run |
+| Bench | Corner | Runs | CPU | Wall for one run |
 |---|---|---|---|---|
-| converter (trim search, sweep and the model's block runs) | tt, ss_cold, ff_hot | 1 each | 944, 977, 924 s | 16.3, 17.0, 16.0 min |
-| converter_trimmed | ss_cold | 2 samples | 385 s | 3.3 min |
-| power | tt | 1 | 529 s | about 9 min |
-| trim | tt, ss_cold, ff_hot | 10 samples each | 151, 206, 124 s | 36, 42, 32 s |
-| trim_curve | tt, ss_cold, ff_hot | 1 each | 147, 180, 150 s | 223, 257, 230 s |
-| trim_ends | ff_hot at 1.08 V | 1 | 30 s | |
-| recovery | ss_cold, ff_hot | 1 each | 77, 46 s | |
-| decision | ss_cold | 1 | 50 s | |
-| sampler | ss_cold, ff_hot | 1 each | 13, 12 s | |
-| sndr | tt, ss_cold, ff_hot | 1 each | 68, 79, 64 s | 116, 137, 116 s CPU in all |
-| dnl | tt | 64 samples | no transient | 3.1 s CPU a sample |
-| logic | | 1 | | 6 s CPU |
-| flow | | 1 | | 78 s wall, 90 s CPU |
+| converter (trim search, sweep and the model's block runs) | tt, ss_cold, ff_hot | 1 each | 973, 1032, 987 s of deck analysis | 17.4, 19.1, 17.7 min |
+| converter_trimmed | ss_cold | 2 samples | 430 s of deck analysis | 3.8 min |
+| power | tt | 1 | 494 s of deck analysis | about 8.3 min |
+| trim | tt, ss_cold, ff_hot | 10 samples each | 349, 496, 287 s | 35, 50, 29 s |
+| trim_curve | tt, ss_cold, ff_hot | 1 each | 129, 223, 108 s | 130, 223, 108 s |
+| trim_ends | ff_hot at 1.08 V | 1 | 27 s | |
+| recovery | ss_cold, ff_hot | 1 each | 58, 23 s of analysis in the final deck | |
+| decision | ss_cold | 1 | 45 s of analysis in the final deck | |
+| sampler | ss_cold, ff_hot | 1 each | 17, 14 s | |
+| sndr | tt, ss_cold, ff_hot | 1 each | 122, 157, 121 s | 139, 188, 137 s |
+| dnl | tt | 64 samples | 263 s in all | |
+| logic | | 1 | 6 s | |
+| flow | | 1 | 84 s | 69 s |
 | preamp, noise, startup, top_hold | every corner | 1 each | under 1 s each | |
 
-The trim curve's CI part takes about 12.6 CPU minutes with its decks' parsing, above the 10 minutes aimed at for it, because each of its 130 decks a corner reads the extracted core again. The faults took 108 s in all, and the pytest suite 20 s.
+The trim curve's CI part took 8.1 CPU minutes with trim_ends, within the 10 minutes aimed at for it (`doc/notes/trim-curve-run-time.md`). The faults took 149 s in all, and the pytest suite 18 s.
 
-The plan's CPU-time targets are missed for the whole converter (10 min on one core a corner, 16 to 17 min here) and for the gate-level power deck (5 min, about 9 min here), and met for the trim bench (1 min a sample, 32 to 42 s here).
+The plan's CPU-time targets are missed for the whole converter (10 min on one core a corner, 17 to 19 min here) and for the gate-level power deck (5 min, about 8.3 min here), and met for the trim bench (1 min a sample, 29 to 50 s here).
 
 ## Documents
 

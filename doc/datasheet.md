@@ -65,36 +65,36 @@ Take each decision as the majority of 9 conversions, so that comparator noise do
 
 ## Results
 
-Every figure below comes from the CI run of commit 1cced83, which ran `signoff run signoff/sar_adc.toml` at tt, ss_cold and ff_hot, unless a row names another run. "Extracted" means that the comparator core is its extracted layout (capacitance only) while the other analog blocks are schematics with estimated wire loads. "Model" means the real-number model with its parameters from block runs at the same corner.
+Every figure below comes from the CI run of commit 58a6147, which ran `signoff run signoff/sar_adc.toml` at tt, ss_cold and ff_hot, unless a row names another run. "Extracted" means that the comparator core is its extracted layout (capacitance only) while the other analog blocks are schematics with estimated wire loads. "Model" means the real-number model with its parameters from block runs at the same corner.
 
 | Quantity | Limit | Worst | Corner | Source | Run |
 |---|---|---|---|---|---|
-| Residual comparator offset after trim | at most 1 mV | 0.40 mV | ss_cold, ff_hot (10 samples a corner) | extracted | CI |
+| Residual comparator offset after trim | at most 1 mV | 0.44 mV | tt (10 samples a corner) | extracted | CI |
 | Residual offset after trim, 50 samples a corner | at most 1 mV | 0.52 mV | tt | extracted | `make mismatch`, 421036d |
 | Residual offset of a trim made at 27 C, at -40 and 125 C | 1 mV in the plan | 0.79 mV | -40 C, tt devices, 10 samples | extracted | `make trim-drift`, bdb5963 |
-| Decision time at 1 mV overdrive | at most 15 ns | 2.21 ns | ss_cold | extracted | CI |
+| Decision time at 1 mV overdrive | at most 15 ns | 2.12 ns | ss_cold | extracted | CI |
 | Input-referred comparator noise | at most 0.4 mV rms | 0.27 mV rms | ff_hot | extracted, `.noise` estimate | CI |
 | Sampling error at mid-scale | at most 0.5 LSB | 3e-7 LSB | ss_cold | schematic | CI |
-| DC code error after trim, typical | at most 1 LSB | 1 LSB | tt | extracted | CI |
-| DC code error after trim, every corner | at most 1.5 LSB | 1 LSB | tt, ff_hot | extracted | CI |
+| DC code error after trim, typical | at most 1 LSB | 0 LSB | tt | extracted | CI |
+| DC code error after trim, every corner | at most 1.5 LSB | 1 LSB | ff_hot | extracted | CI |
 | DC code error after trim, mismatch samples | at most 1.5 LSB | 0 LSB | ss_cold (2 samples; 4 more in `make mismatch`) | extracted | CI |
 | Power at 500 kS/s, supply and reference | at most 200 uW | 51.2 uW | tt | extracted, gate-level logic | CI |
-| Model against transistor codes | at most 1 LSB | 1 LSB | tt, ff_hot | model and extracted | CI |
+| Model against transistor codes | at most 1 LSB | 1 LSB | every corner | model and extracted | CI |
 | Bias start-up | at most 10 us | 2.14 us | ss_cold | schematic bias, extracted load | CI |
 | DNL, worst of 64 capacitor draws | at most 0.7 LSB | 0.31 LSB | tt | model | CI |
-| SNDR, -0.5 dBFS near Nyquist | at least 57 dB (stretch 59 dB) | 60.44 dB | ff_hot | model | CI |
+| SNDR, -0.5 dBFS near Nyquist | at least 57 dB (stretch 59 dB) | 60.41 dB | ff_hot | model | CI |
 | Logic testbench and reset test | 0 failures, at least 200 conversions | 0 failures, 1054 conversions | | RTL and model | CI |
 | Routed SAR logic | no violation, no negative slack | 0 violations, 0.30 ns (slow), 0.13 ns (fast) | 5 % derate | stock OpenROAD flow | CI |
 | Top-plate droop in the first decision | at most 0.25 LSB | 0.12 LSB | ff_hot, 1.08 V | schematic | CI |
 | Bootstrapped gate of the top switch | at most 1.45 V | 1.41 V | ff_hot | schematic | CI |
 | Preamp gain | 3.5 to 4.5 | 3.93 to 4.10 | every corner | extracted | CI |
-| Preamp bandwidth | at least 20 MHz | 21.3 MHz | ss_cold | extracted | CI |
+| Preamp bandwidth | at least 20 MHz | 21.2 MHz | ss_cold | extracted | CI |
 | Preamp tail headroom | at least 0.1 V | 0.108 V | ff_hot | extracted | CI |
-| Trim step | 0.65 to 0.9 mV | 0.70 to 0.80 mV (0.88 mV at ff, 1.08 V) | every corner | extracted | CI |
+| Trim step | 0.65 to 0.9 mV | 0.70 to 0.80 mV (0.87 mV at ff, 1.08 V) | every corner | extracted | CI |
 | Trim range from level 0 | at least 9.75 mV | 10.55 mV | ss_cold | extracted | CI |
-| Trim step error | at most 0.25 step | 0.09 step | tt | extracted | CI |
-| Search half step | 0.4 to 0.6 of a step | 0.43 to 0.56 | ff_hot, ss_cold | extracted | CI |
-| Preamp error one bit after a full-scale decision | at most 0.25 LSB | 0.13 LSB | ss_cold | extracted | CI |
+| Trim step error | at most 0.25 step | 0.10 step | tt | extracted | CI |
+| Search half step | 0.4 to 0.6 of a step | 0.43 to 0.58 | ff_hot, tt | extracted | CI |
+| Preamp error one bit after a full-scale decision | at most 0.25 LSB | 0.135 LSB | ss_cold | extracted | CI |
 
 On 5 mismatch samples a corner of the extracted core the trim curve meets every trim row at every level, the search half step included (0.421 to 0.581 of the local step; `make trim-curve-samples`, commit 421036d).
 
