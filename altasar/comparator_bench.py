@@ -53,7 +53,7 @@ def latch_prefix(netlist):
 
 
 class Bench:
-    """Bias and comparator core, clocked once a slot, in the run folder that signoff gives."""
+    """Bias and comparator core, clocked once a run, in the run folder that signoff gives."""
 
     def __init__(self):
         folder = os.environ.get("SIGNOFF_DIR", "")
@@ -68,7 +68,7 @@ class Bench:
         self.runs = 0
         self.reruns = 0
         self.probes = {}
-        self.sessions = {}
+        self.pipes = {}
         atexit.register(self.close)
 
     def sources(self, code, search, input_mv):
@@ -79,7 +79,7 @@ class Bench:
         return values
 
     def deck(self, values, analysis=True):
-        """Deck for one decision with its sources at values; without the analysis for a session."""
+        """Deck for one decision with its sources at values; without the analysis for a pipe."""
         lines = [
             "Comparator core, one decision a run",
             self.includes,
@@ -120,7 +120,7 @@ class Bench:
             "* ngspice's default truncation tolerance, which gave the same decisions",
             "* as the configuration's trtol=1 in a third less time",
             f".option trtol={TRUNCATION}",
-            "* no listing of the initial transient solution, which a session would print each run",
+            "* no listing of the initial transient solution, which a pipe would print each run",
             ".option noinit",
         ]
         if analysis:
@@ -129,28 +129,28 @@ class Bench:
                       f".meas tran decision0 find v(outp) at={READ_AT:.5e}"]
         return "\n".join(lines + [".end"]) + "\n"
 
-    def session(self):
-        """The ngspice session at the bench's temperature, started on first use."""
-        if self.temperature not in self.sessions:
-            stem = "core_session" if self.temperature is None else f"core_session_{self.temperature:g}C"
-            self.sessions[self.temperature] = ngspice.Session(self.deck(self.sources(0, False, 0.0), analysis=False),
-                                                              self.folder, stem)
-        return self.sessions[self.temperature]
+    def pipe(self):
+        """The ngspice process in pipe mode at the bench's temperature, started on first use."""
+        if self.temperature not in self.pipes:
+            stem = "core_pipe" if self.temperature is None else f"core_pipe_{self.temperature:g}C"
+            self.pipes[self.temperature] = ngspice.Pipe(self.deck(self.sources(0, False, 0.0), analysis=False),
+                                                        self.folder, stem)
+        return self.pipes[self.temperature]
 
     def close(self):
-        """End the ngspice sessions."""
-        for session in self.sessions.values():
-            session.close()
-        self.sessions = {}
+        """End the ngspice processes in pipe mode."""
+        for pipe in self.pipes.values():
+            pipe.close()
+        self.pipes = {}
 
-    def run_in_session(self, values):
-        """Probe and decision of one run in the session, with its sources altered to values."""
-        session = self.session()
+    def run_in_pipe(self, values):
+        """Probe and decision of one run in the pipe, with its sources altered to values."""
+        pipe = self.pipe()
         for name, value in values.items():
-            session.command(f"alter {name} dc = {value:.9g}")
-        session.command(f"tran {STEP:.1e} {STOP:.5e} 0 {MAX_STEP:.1e}")
-        return {"probe": session.measure("tran", "probe", "find v(vbn) at=0"),
-                "decision0": session.measure("tran", "decision0", f"find v(outp) at={READ_AT:.5e}")}
+            pipe.command(f"alter {name} dc = {value:.9g}")
+        pipe.command(f"tran {STEP:.1e} {STOP:.5e} 0 {MAX_STEP:.1e}")
+        return {"probe": pipe.measure("tran", "probe", "find v(vbn) at=0"),
+                "decision0": pipe.measure("tran", "decision0", f"find v(outp) at={READ_AT:.5e}")}
 
     def decisions(self, slots, label):
         """Decisions for a list of (code, search, input_mv), one run each, True where the input lies above the threshold."""
@@ -163,13 +163,13 @@ class Bench:
             # Each takes the solver along another path. Near the threshold the
             # latch regenerates slowly, and about one run in a hundred stopped
             # on 'timestep too small' there, each time at a different node. The
-            # session that stopped is ended and a new one starts on the next run.
+            # pipe that stopped is ended and a new one starts on the next run.
             try:
-                found = self.run_in_session(values)
+                found = self.run_in_pipe(values)
             except ngspice.SimulationError as error:
                 if "timestep too small" not in str(error).lower():
                     raise
-                self.sessions.pop(self.temperature).close()
+                self.pipes.pop(self.temperature).close()
                 for attempt, option in enumerate(RERUN_OPTIONS, start=1):
                     self.reruns += 1
                     deck = self.deck(values).replace("\n.tran ", f"\n{option}\n.tran ", 1)
@@ -213,7 +213,8 @@ class Bench:
 # other draws, and the bench's threshold is not the deck's. A deck that
 # measures first_decision_v on outp, with its first input at
 # threshold - overdrive, is therefore bisected on its own netlist, in one
-# session with its parameters altered, and with the bench's time steps.
+# ngspice process in pipe mode with its parameters altered, and with the
+# bench's time steps.
 OWN_BRACKET_MV = 25.0
 OWN_HALVINGS = 10
 PLACEHOLDERS = (".param threshold=0", ".param overdrive=")
@@ -229,20 +230,20 @@ def own_threshold(bench, title, body, stem):
     if not first or not tran:
         raise ngspice.SimulationError(f"the deck {title!r} has no .tran or no measure 'first_decision_v find v(outp) at=...'")
     circuit = "\n".join(line for line in body.splitlines() if not re.match(r"\s*\.(tran|meas)", line, re.I))
-    session = ngspice.Session("\n".join([title, bench.includes, circuit]), bench.folder, stem)
+    pipe = ngspice.Pipe("\n".join([title, bench.includes, circuit]), bench.folder, stem)
     probes = []
 
     def decide(inputs_mv):
         result = []
         for value in inputs_mv:
-            session.command(f"alterparam threshold = {value * 1e-3:.9g}")
-            session.command("alterparam overdrive = 0")
-            session.command("reset")
-            session.command(f"tran {STEP:.1e} {tran[1]} 0 {MAX_STEP:.1e}")
-            probes.append(session.measure("tran", "probe", "find v(vbn) at=0"))
+            pipe.command(f"alterparam threshold = {value * 1e-3:.9g}")
+            pipe.command("alterparam overdrive = 0")
+            pipe.command("reset")
+            pipe.command(f"tran {STEP:.1e} {tran[1]} 0 {MAX_STEP:.1e}")
+            probes.append(pipe.measure("tran", "probe", "find v(vbn) at=0"))
             if abs(probes[-1] - probes[0]) > 1e-5:
                 raise ngspice.SimulationError(f"vbn at the operating point moved between runs of {stem} ({probes[0]:.9g} V, then {probes[-1]:.9g} V)")
-            level = session.measure("tran", "first_decision_v", f"find v(outp) {first[1]}")
+            level = pipe.measure("tran", "first_decision_v", f"find v(outp) {first[1]}")
             if 0.1 * bench.vdd < level < 0.9 * bench.vdd:
                 raise ngspice.SimulationError(f"the first decision of {stem} is {level:.3f} V, not a logic level")
             result.append(level > bench.vdd / 2)
@@ -251,5 +252,5 @@ def own_threshold(bench, title, body, stem):
     try:
         return trim.bisect(decide, [-OWN_BRACKET_MV], [OWN_BRACKET_MV], OWN_HALVINGS, rising=True)[0], probes[0]
     finally:
-        session.close()
+        pipe.close()
 

@@ -64,11 +64,11 @@ def run(deck, folder, stem):
     return values(done.stdout + "\n" + done.stderr)
 
 
-class Session:
+class Pipe:
     """One ngspice process in pipe mode that keeps its parsed circuit across runs.
 
     Each command's output is read up to an echoed marker, written to the
-    session's log, and refused like a batch log: any error line raises
+    log, and refused like a batch log: any error line raises
     SimulationError. The circuit, and with it a mismatch draw, stays as
     parsed; only what the commands alter changes between runs.
     """
@@ -89,7 +89,7 @@ class Session:
     def command(self, line):
         """Run one control command and return its output."""
         if self.process.poll() is not None:
-            raise SimulationError(f"the ngspice session has ended; see {self.log_path}")
+            raise SimulationError(f"the ngspice process has ended; see {self.log_path}")
         self.process.stdin.write(f"{line}\necho {self.MARKER}\n")
         self.process.stdin.flush()
         output = []

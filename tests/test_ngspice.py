@@ -52,7 +52,7 @@ def test_exit_names_its_cause(tmp_path):
         ngspice.run(RC.replace("c1 out 0 1p", "x1 out 0 nosuchcell"), tmp_path, "rc")
 
 
-SESSION_RC = """rc step in a session
+PIPE_RC = """rc step in a pipe
 v1 in 0 pulse(0 1 1n 1p 1p 1u 2u)
 r1 in out 1k
 c1 out 0 1p
@@ -60,39 +60,39 @@ c1 out 0 1p
 """
 
 
-def test_session_keeps_the_circuit_and_its_changes(tmp_path):
+def test_pipe_keeps_the_circuit_and_its_changes(tmp_path):
     print("RC of 1 ns, then of 2 ns after the resistor doubles")
-    session = ngspice.Session(SESSION_RC, tmp_path, "rc")
+    pipe = ngspice.Pipe(PIPE_RC, tmp_path, "rc")
     measure = "trig v(in) val=0.5 rise=1 targ v(out) val=0.632121 rise=1"
-    session.command("tran 1p 10n")
-    assert session.measure("tran", "tau", measure) == pytest.approx(1e-9, rel=0.02)
-    session.command("alter r1 2k")
-    session.command("tran 1p 10n")
-    assert session.measure("tran", "tau", measure) == pytest.approx(2e-9, rel=0.02)
-    session.close()
+    pipe.command("tran 1p 10n")
+    assert pipe.measure("tran", "tau", measure) == pytest.approx(1e-9, rel=0.02)
+    pipe.command("alter r1 2k")
+    pipe.command("tran 1p 10n")
+    assert pipe.measure("tran", "tau", measure) == pytest.approx(2e-9, rel=0.02)
+    pipe.close()
     assert "tau" in (tmp_path / "rc.log").read_text()
 
 
-def test_session_refuses_errors(tmp_path):
-    print("session with a failed measure, then a missing vector")
-    session = ngspice.Session(SESSION_RC, tmp_path, "rc")
-    session.command("tran 1p 10n")
+def test_pipe_refuses_errors(tmp_path):
+    print("pipe with a failed measure, then a missing vector")
+    pipe = ngspice.Pipe(PIPE_RC, tmp_path, "rc")
+    pipe.command("tran 1p 10n")
     with pytest.raises(ngspice.SimulationError, match="tau"):
-        session.measure("tran", "tau", "trig v(in) val=0.5 rise=1 targ v(out) val=1.5 rise=1")
+        pipe.measure("tran", "tau", "trig v(in) val=0.5 rise=1 targ v(out) val=1.5 rise=1")
     with pytest.raises(ngspice.SimulationError):
-        session.measure("tran", "level", "find v(nosuch) at=5n")
-    session.close()
+        pipe.measure("tran", "level", "find v(nosuch) at=5n")
+    pipe.close()
 
 
-def test_session_on_a_bad_deck_fails(tmp_path):
-    print("session on a deck with an unknown subcircuit")
+def test_pipe_on_a_bad_deck_fails(tmp_path):
+    print("pipe on a deck with an unknown subcircuit")
     with pytest.raises(ngspice.SimulationError):
-        ngspice.Session(SESSION_RC.replace("c1 out 0 1p", "x1 out 0 nosuchcell"), tmp_path, "rc")
+        ngspice.Pipe(PIPE_RC.replace("c1 out 0 1p", "x1 out 0 nosuchcell"), tmp_path, "rc")
 
 
-def test_session_that_ended_fails(tmp_path):
-    print("command after the session quit")
-    session = ngspice.Session(SESSION_RC, tmp_path, "rc")
-    session.close()
+def test_pipe_that_ended_fails(tmp_path):
+    print("command after the pipe quit")
+    pipe = ngspice.Pipe(PIPE_RC, tmp_path, "rc")
+    pipe.close()
     with pytest.raises(ngspice.SimulationError):
-        session.command("tran 1p 10n")
+        pipe.command("tran 1p 10n")

@@ -53,7 +53,7 @@ Longer runs are make targets. Each one below names its own run and commit.
 
 ### make mismatch
 
-The trim bench, with the untrimmed threshold bisected too, ran on 50 mismatch samples at each of tt, ss_cold and ff_hot on the extracted core, with the layout of commit bdb5963 and the benches of commit 421036d (one ngspice session a sample, one run a decision). No run stopped. One run at ss_cold stopped on 'timestep too small' and finished when the bench ran it again in a deck of its own. The trim part took 18 min wall on 8 cores and 133 CPU minutes, 47 to 69 CPU seconds a sample on average by corner with every core busy.
+The trim bench, with the untrimmed threshold bisected too, ran on 50 mismatch samples at each of tt, ss_cold and ff_hot on the extracted core, with the layout of commit bdb5963 and the benches of commit 421036d (one ngspice process in pipe mode a sample, one run a decision). No run stopped. One run at ss_cold stopped on 'timestep too small' and finished when the bench ran it again in a deck of its own. The trim part took 18 min wall on 8 cores and 133 CPU minutes, 47 to 69 CPU seconds a sample on average by corner with every core busy.
 
 | Corner | Untrimmed offset, rms (mean) | Residual after trim, worst | Residual, rms | Samples above 0.5 mV |
 |---|---|---|---|---|
@@ -172,13 +172,13 @@ The preamp is sized by the gm/ID method. `make gmid` sweeps sg13_lv devices in n
 | `logic` | command | self-checking testbench around the model and the SAR RTL, and the reset test, in Icarus |
 | `flow` | command | the SAR logic through the stock OpenROAD flow, routed, timed at the slow and fast corners with a 5 % derate |
 
-The comparator's command benches keep one ngspice process in pipe mode a temperature (`Session` in `altasar/ngspice.py`): the core's netlist is parsed once, and each decision is a run of its own from the operating point at its code and input, with the sources altered between runs. A run that stops on 'timestep too small' is run again in a deck of its own with tighter tolerances. Comparator noise is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in a transient. `scripts/kit_rules.py` measures the substrate-tie distance (LU.b) and the wide-metal spacing rules on the drawn core in KLayout, and `make test` runs it.
+The comparator's command benches keep one ngspice process in pipe mode a temperature (`Pipe` in `altasar/ngspice.py`): the core's netlist is parsed once, and each decision is a run of its own from the operating point at its code and input, with the sources altered between runs. A run that stops on 'timestep too small' is run again in a deck of its own with tighter tolerances. Comparator noise is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in a transient. `scripts/kit_rules.py` measures the substrate-tie distance (LU.b) and the wide-metal spacing rules on the drawn core in KLayout, and `make test` runs it.
 
 ## Run times
 
 The whole CI run of commit 58a6147 (`.ci/run` on a clean clone, with `signoff run -j 8` on 8 cores) took 24.7 min wall and 122.3 CPU minutes (7264.5 s user and 70.6 s system, from `/usr/bin/time` around `.ci/run`), within the 150 CPU minutes that a machine with 2 cores can finish inside CI's 120 minutes. The CI run of commit 064946c, before the bisections stopped asking their brackets first, passed in 25.1 min wall and 126.7 CPU minutes with the same figures. Each bench runs one ngspice process at a time, and signoff runs one bench a core, so no more ngspice runs than cores are ever active.
 
-The table gives each bench's CPU time in that run: for the benches that run decks in batch, ngspice's analysis time summed from its own report of each deck, which leaves out the reading of each deck; for the comparator benches, which keep one ngspice session a temperature, and the model benches, the CPU seconds that the bench itself prints (its own and its simulators', reading included).
+The table gives each bench's CPU time in that run: for the benches that run decks in batch, ngspice's analysis time summed from its own report of each deck, which leaves out the reading of each deck; for the comparator benches, which keep one ngspice process in pipe mode a temperature, and the model benches, the CPU seconds that the bench itself prints (its own and its simulators', reading included).
 
 | Bench | Corner | Runs | CPU | Wall for one run |
 |---|---|---|---|---|

@@ -8,4 +8,4 @@ The threshold came from the trim bench's decks, and the decision deck is another
 
 ## Fix
 
-The decision deck's threshold is bisected on the deck's own netlist (`own_threshold` in `altasar/comparator_bench.py`): one ngspice session parses the deck without its analysis, and each step alters the deck's threshold and sets its overdrive to zero, resets and runs it with the trim bench's time steps, reading the first decision. A probe of the bias voltage at the operating point must agree between every step and the final run, which shows that all saw the same draw. The threshold bench and the model's decision delay both use it. The decision deck then ran on 2 samples at each of tt, ss_cold and ff_hot: 0.79 to 2.17 ns. The recovery deck holds four cores, which draw apart on a mismatch sample, so it runs on nominal models only.
+The decision deck's threshold is bisected on the deck's own netlist (`own_threshold` in `altasar/comparator_bench.py`): one ngspice process in pipe mode reads the deck without its analysis, and each step alters the deck's threshold and sets its overdrive to zero, resets and runs it with the trim bench's time steps, reading the first decision. A probe of the bias voltage at the operating point must agree between every step and the final run, which shows that all saw the same draw. The threshold bench and the model's decision delay both use it. The decision deck then ran on 2 samples at each of tt, ss_cold and ff_hot: 0.79 to 2.17 ns. The recovery deck holds four cores, which draw apart on a mismatch sample, so it runs on nominal models only.

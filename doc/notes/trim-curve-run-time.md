@@ -6,4 +6,4 @@ The issue that drew the comparator core gave the trim curve's part of CI at most
 
 ## Fix
 
-The comparator's command benches keep one ngspice process in pipe mode a temperature (`Session` in `altasar/ngspice.py`). The circuit is read once, and each decision alters the input and trim sources and runs the transient again from the operating point. In the CI run of commit 064946c the trim curve took 10.8 CPU minutes with every core busy (153 runs a corner). The bisections of the comparator benches now start without the bracket (`rising` in `trim.bisect`) and ask an end of it only where the halvings never left it, where a decision that does not fit fails as before: 107 runs a corner, with the same figures at every corner, and 7.8 CPU minutes for the three corners run side by side. Skipping the failed direct Newton step of each operating point (`.option noopiter`) saved another 5 % at tt but let one run stop on 'timestep too small', and was left out.
+The comparator's command benches keep one ngspice process in pipe mode a temperature (`Pipe` in `altasar/ngspice.py`). The circuit is read once, and each decision alters the input and trim sources and runs the transient again from the operating point. In the CI run of commit 064946c the trim curve took 10.8 CPU minutes with every core busy (153 runs a corner). The bisections of the comparator benches now start without the bracket (`rising` in `trim.bisect`) and ask an end of it only where the halvings never left it, where a decision that does not fit fails as before: 107 runs a corner, with the same figures at every corner, and 7.8 CPU minutes for the three corners run side by side. Skipping the failed direct Newton step of each operating point (`.option noopiter`) saved another 5 % at tt but let one run stop on 'timestep too small', and was left out.
