@@ -4,7 +4,7 @@ alta-sar is a 10-bit, 500 kS/s differential SAR ADC with comparator offset trim,
 
 ## Results
 
-The figures below come from the CI run of commit 58a6147 (`.ci/run` on a clean clone, 8 cores), whose `signoff run signoff/sar_adc.toml` judged every row. The comparator core (preamp, trim DAC and latch) is drawn, with the balanced latch wiring of commit bdb5963, and every row that simulates it uses its extracted netlist (capacitance only); the other analog blocks are schematics with estimated wire loads. Model rows come from the real-number model with its parameters from block runs at the same corner.
+The figures below come from the CI run of commit fcd4acf (`.ci/run` on a clean clone, 8 cores), whose `signoff run signoff/sar_adc.toml` judged every row. The comparator core (preamp, trim DAC and latch) is drawn, with the balanced latch wiring of commit bdb5963, and every row that simulates it uses its extracted netlist (capacitance only); the other analog blocks are schematics with estimated wire loads. Model rows come from the real-number model with its parameters from block runs at the same corner.
 
 | Row | Limit | Worst figure | Where | Netlist or model |
 |---|---|---|---|---|
@@ -176,30 +176,30 @@ The comparator's command benches keep one ngspice process in pipe mode a tempera
 
 ## Run times
 
-The whole CI run of commit 58a6147 (`.ci/run` on a clean clone, with `signoff run -j 8` on 8 cores) took 24.7 min wall and 122.3 CPU minutes (7264.5 s user and 70.6 s system, from `/usr/bin/time` around `.ci/run`), within the 150 CPU minutes that a machine with 2 cores can finish inside CI's 120 minutes. The CI run of commit 064946c, before the bisections stopped asking their brackets first, passed in 25.1 min wall and 126.7 CPU minutes with the same figures. Each bench runs one ngspice process at a time, and signoff runs one bench a core, so no more ngspice runs than cores are ever active.
+The whole CI run of commit fcd4acf (`.ci/run` on a clean clone, with `signoff run -j 8` on 8 cores) took 26.1 min wall and 127.8 CPU minutes (7595.9 s user and 74.3 s system, from `/usr/bin/time` around `.ci/run`), within the 150 CPU minutes that a machine with 2 cores can finish inside CI's 120 minutes, and within 30 minutes wall. The CI run of commit 58a6147, whose code differs only in names, passed with the same figures in 24.7 min wall and 122.3 CPU minutes, and that of commit 064946c, before the bisections stopped asking their brackets first, in 25.1 min wall and 126.7 CPU minutes; the spread between runs comes from how the benches share the cores. Each bench runs one ngspice process at a time, and signoff runs one bench a core, so no more ngspice runs than cores are ever active.
 
 The table gives each bench's CPU time in that run: for the benches that run decks in batch, ngspice's analysis time summed from its own report of each deck, which leaves out the reading of each deck; for the comparator benches, which keep one ngspice process in pipe mode a temperature, and the model benches, the CPU seconds that the bench itself prints (its own and its simulators', reading included).
 
 | Bench | Corner | Runs | CPU | Wall for one run |
 |---|---|---|---|---|
-| converter (trim search, sweep and the model's block runs) | tt, ss_cold, ff_hot | 1 each | 973, 1032, 987 s of deck analysis | 17.4, 19.1, 17.7 min |
-| converter_trimmed | ss_cold | 2 samples | 430 s of deck analysis | 3.8 min |
-| power | tt | 1 | 494 s of deck analysis | about 8.3 min |
-| trim | tt, ss_cold, ff_hot | 10 samples each | 349, 496, 287 s | 35, 50, 29 s |
-| trim_curve | tt, ss_cold, ff_hot | 1 each | 129, 223, 108 s | 130, 223, 108 s |
-| trim_ends | ff_hot at 1.08 V | 1 | 27 s | |
-| recovery | ss_cold, ff_hot | 1 each | 58, 23 s of analysis in the final deck | |
-| decision | ss_cold | 1 | 45 s of analysis in the final deck | |
-| sampler | ss_cold, ff_hot | 1 each | 17, 14 s | |
-| sndr | tt, ss_cold, ff_hot | 1 each | 122, 157, 121 s | 139, 188, 137 s |
-| dnl | tt | 64 samples | 263 s in all | |
+| converter (trim search, sweep and the model's block runs) | tt, ss_cold, ff_hot | 1 each | 1070, 1096, 1025 s of deck analysis | 19.3, 20.2, 18.6 min |
+| converter_trimmed | ss_cold | 2 samples | 423 s of deck analysis | 3.5, 3.8 min |
+| power | tt | 1 | 510 s of deck analysis | about 8.6 min |
+| trim | tt, ss_cold, ff_hot | 10 samples each | 338, 465, 304 s | 34, 46, 30 s |
+| trim_curve | tt, ss_cold, ff_hot | 1 each | 124, 240, 120 s | 124, 240, 121 s |
+| trim_ends | ff_hot at 1.08 V | 1 | 30 s | |
+| recovery | ss_cold, ff_hot | 1 each | 64, 23 s of analysis in the final deck | |
+| decision | ss_cold | 1 | 39 s of analysis in the final deck | |
+| sampler | ss_cold, ff_hot | 1 each | 16, 13 s | |
+| sndr | tt, ss_cold, ff_hot | 1 each | 130, 159, 134 s | 152, 197, 156 s |
+| dnl | tt | 64 samples | 268 s in all | |
 | logic | | 1 | 6 s | |
-| flow | | 1 | 84 s | 69 s |
+| flow | | 1 | 105 s | 88 s |
 | preamp, noise, startup, top_hold | every corner | 1 each | under 1 s each | |
 
-The trim curve's CI part took 8.1 CPU minutes with trim_ends, within the 10 minutes aimed at for it (`doc/notes/trim-curve-run-time.md`). The faults took 149 s in all, and the pytest suite 18 s.
+The trim curve's CI part took 8.6 CPU minutes with trim_ends, within the 10 minutes aimed at for it (`doc/notes/trim-curve-run-time.md`). The faults took 161 s in all, and the pytest suite 20 s.
 
-The plan's CPU-time targets are missed for the whole converter (10 min on one core a corner, 17 to 19 min here) and for the gate-level power deck (5 min, about 8.3 min here), and met for the trim bench (1 min a sample, 29 to 50 s here).
+The plan's CPU-time targets are missed for the whole converter (10 min on one core a corner, 19 to 20 min of wall time here, of which 17 to 18 min are deck analysis) and for the gate-level power deck (5 min, about 8.6 min here), and met for the trim bench (1 min a sample, 30 to 46 s here).
 
 ## Documents
 

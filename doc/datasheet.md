@@ -65,7 +65,7 @@ Take each decision as the majority of 9 conversions, so that comparator noise do
 
 ## Results
 
-Every figure below comes from the CI run of commit 58a6147, which ran `signoff run signoff/sar_adc.toml` at tt, ss_cold and ff_hot, unless a row names another run. "Extracted" means that the comparator core is its extracted layout (capacitance only) while the other analog blocks are schematics with estimated wire loads. "Model" means the real-number model with its parameters from block runs at the same corner.
+Every figure below comes from the CI run of commit fcd4acf, which ran `signoff run signoff/sar_adc.toml` at tt, ss_cold and ff_hot, unless a row names another run. "Extracted" means that the comparator core is its extracted layout (capacitance only) while the other analog blocks are schematics with estimated wire loads. "Model" means the real-number model with its parameters from block runs at the same corner.
 
 | Quantity | Limit | Worst | Corner | Source | Run |
 |---|---|---|---|---|---|
