@@ -55,6 +55,8 @@ xoutn_p outn srp vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd
 .subckt latch_input vss inp inn clk dp dq
 
 * clocked tail
+* Drawn as two mirrored 2 um units, drains outside and sources inside, so
+* that dp and dq each face a tail drain; the junction areas are the same.
 xtail tail clk vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * input pair
