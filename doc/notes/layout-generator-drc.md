@@ -7,3 +7,7 @@ Magic's sg13g2 MOS generator puts the gate contact 0.22 um beyond the diffusion.
 ## Fix
 
 The script passes gate_to_polycont 0.36 to every MOS generator call and reads each cell's terminal places back from its labels, so no place is assumed. Every source and drain gets a 0.3 um Metal1 strip down to the cell's edge. `layout/extblock.py` covers each resistor and its heads with EXTBlock grown by 0.18 um and closes gaps under 0.32 um. The kit's deck then found nothing.
+
+## Two-finger latch tail
+
+When the latch tail was redrawn as one 4 um device of two 0.13 um fingers, so that both its outer strips were drains, the generator placed the two gate contacts side by side over the middle source, and their Metal1 pads stood 0.08 um apart (M1.b, at the axis). The tail is now two mirrored 2 um single-finger units, drains outside and sources inside, which gives the same symmetry; the kit's deck then found nothing.
