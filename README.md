@@ -176,7 +176,7 @@ The comparator's command benches keep one ngspice process in pipe mode a tempera
 
 ## Run times
 
-The whole CI run of commit fcd4acf (`.ci/run` on a clean clone, with `signoff run -j 8` on 8 cores) took 26.1 min wall and 127.8 CPU minutes (7595.9 s user and 74.3 s system, from `/usr/bin/time` around `.ci/run`), within the 150 CPU minutes that a machine with 2 cores can finish inside CI's 120 minutes, and within 30 minutes wall. The CI run of commit 58a6147, whose code differs only in names, passed with the same figures in 24.7 min wall and 122.3 CPU minutes, and that of commit 064946c, before the bisections stopped asking their brackets first, in 25.1 min wall and 126.7 CPU minutes; the spread between runs comes from how the benches share the cores. Each bench runs one ngspice process at a time, and signoff runs one bench a core, so no more ngspice runs than cores are ever active.
+The whole CI run of commit fcd4acf (`.ci/run` on a clean clone, with `signoff run -j 8` on 8 cores) took 26.1 min wall and 127.8 CPU minutes (7595.9 s user and 74.3 s system, from `/usr/bin/time` around `.ci/run`), within the 150 CPU minutes that a machine with 2 cores can finish inside CI's 120 minutes, and within 30 minutes wall. The CI run of commit 58a6147, whose code differs only in names, passed with the same figures in 24.7 min wall and 122.3 CPU minutes, and that of commit 064946c, before the bisections stopped asking their brackets first, in 25.1 min wall and 126.7 CPU minutes; the spread between runs comes from how the benches share the cores. The last CI run, of commit 4b5a35e (a comment in the latch schematic and a note added, no change that a simulation sees), passed with the same figures in 28.2 min wall and 139.4 CPU minutes (8285.7 s user, 79.4 s system): every bench took about a tenth longer than in the run of fcd4acf, the converter 20.0 to 21.8 min a corner and the trim curve's CI part 9.5 CPU minutes. Both stay within the 150 CPU minutes and the 30 minutes wall, the latter by less than 2 minutes. Each bench runs one ngspice process at a time, and signoff runs one bench a core, so no more ngspice runs than cores are ever active.
 
 The table gives each bench's CPU time in that run: for the benches that run decks in batch, ngspice's analysis time summed from its own report of each deck, which leaves out the reading of each deck; for the comparator benches, which keep one ngspice process in pipe mode a temperature, and the model benches, the CPU seconds that the bench itself prints (its own and its simulators', reading included).
 
