@@ -5,6 +5,8 @@ import os
 import re
 from pathlib import Path
 
+import numpy as np
+
 from altasar import ngspice, trim
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -220,8 +222,12 @@ OWN_HALVINGS = 10
 PLACEHOLDERS = (".param threshold=0", ".param overdrive=")
 
 
-def own_threshold(bench, title, body, stem):
-    """Threshold in mV of the deck's first decision with no overdrive, on the deck's own netlist."""
+def own_threshold(bench, title, body, stem, centre_mv=0.0, bracket_mv=OWN_BRACKET_MV, halvings=OWN_HALVINGS):
+    """Threshold in mV of the deck's first decision with no overdrive, on the deck's own netlist.
+
+    The threshold is bisected from centre_mv - bracket_mv to centre_mv +
+    bracket_mv in the given number of halvings.
+    """
     for placeholder in PLACEHOLDERS:
         if placeholder not in body:
             raise ngspice.SimulationError(f"the deck {title!r} holds no line '{placeholder}...'")
@@ -250,7 +256,106 @@ def own_threshold(bench, title, body, stem):
         return result
 
     try:
-        return trim.bisect(decide, [-OWN_BRACKET_MV], [OWN_BRACKET_MV], OWN_HALVINGS, rising=True)[0], probes[0]
+        return trim.bisect(decide, [centre_mv - bracket_mv], [centre_mv + bracket_mv], halvings, rising=True)[0], probes[0]
     finally:
         pipe.close()
 
+
+
+# A first decision as a conversion clocks it
+# In a conversion the first decision follows the last conversion's ten
+# decisions and six cycles in which the top plates are reset and sample,
+# and in the host's search the trim code changes as the conversion starts.
+CYCLE = 125e-9
+DECISIONS = 10
+CONVERSION_CYCLES = 16
+FIRST_DECISION_CYCLE = 6
+SAMPLE_CYCLE = 5
+PLATE_EDGE = 3e-9
+
+
+def conversion_residues(first):
+    """Differential top-plate residues in V at a conversion's ten decisions, from its first residue.
+
+    After each decision the DAC moves the plates by half the last move
+    against the residue's sign, from 0.5 V down to one LSB.
+    """
+    first = float(first)
+    if not np.isfinite(first) or abs(first) >= 1.0:
+        raise ValueError(f"a first residue lies inside the differential full scale of +-1 V, not {first!r}")
+    residues = [first]
+    for bit in range(DECISIONS - 1):
+        move = 0.5 / 2**bit
+        residues.append(residues[-1] - move if residues[-1] > 0 else residues[-1] + move)
+    return residues
+
+
+def pwl(points):
+    """ngspice pwl() text from (time, value) pairs, times rising; a value may be a {expression}."""
+    times = [time for time, _ in points]
+    if not points or any(later <= earlier for earlier, later in zip(times, times[1:])) or times[0] != 0:
+        raise ValueError(f"a pwl needs times rising from 0, not {times!r}")
+    text = []
+    for time, value in points:
+        text.append(f"{time:.6e} {value if isinstance(value, str) else f'{value:.9g}'}")
+    return "pwl(" + " ".join(text) + ")"
+
+
+def clock_points(edges, vdd):
+    """(time, value) pairs of the latch clock with a rising edge centred at each of edges."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge - EDGE / 2, 0.0), (edge + EDGE / 2, vdd), (edge + EDGE / 2 + HIGH, vdd), (edge + 3 * EDGE / 2 + HIGH, 0.0)]
+    return points
+
+
+def conversion_deck(bench, first_residue, before, after):
+    """Title and body of the bench's deck, clocked as a conversion, for own_threshold.
+
+    The last conversion runs at code before = (code, search) with first
+    residue first_residue, then the code turns to after as the next
+    conversion starts, and that conversion's first decision sees the input
+    threshold - overdrive. The devices are the bench's, in its order, so a
+    mismatch sample draws the same deviations.
+    """
+    edges = [FIRST_EDGE + k * CYCLE for k in range(DECISIONS)]
+    start = edges[-1] + CYCLE
+    test_edge = start + FIRST_DECISION_CYCLE * CYCLE
+    read_at = test_edge + READ_AT - FIRST_EDGE
+
+    # plates: each residue from the falling edge after the decision before it
+    # reset to vcm as the next conversion starts, and the test input as it samples
+    residues = conversion_residues(first_residue)
+    inp, inn = [(0.0, f"{{vcm+({residues[0] / 2:.9g})}}")], [(0.0, f"{{vcm+({-residues[0] / 2:.9g})}}")]
+    for edge, residue in zip(edges, residues[1:]):
+        for points, half in ((inp, residue / 2), (inn, -residue / 2)):
+            points += [(edge + CYCLE / 2, points[-1][1]), (edge + CYCLE / 2 + PLATE_EDGE, f"{{vcm+({half:.9g})}}")]
+    for points, sign in ((inp, "+"), (inn, "-")):
+        points += [(start, points[-1][1]), (start + PLATE_EDGE, "{vcm}"),
+                   (start + SAMPLE_CYCLE * CYCLE, "{vcm}"),
+                   (start + SAMPLE_CYCLE * CYCLE + PLATE_EDGE, f"{{vcm{sign}0.5*(threshold-overdrive)}}")]
+
+    # sources of the bench's deck, replaced line by line
+    replace = {
+        "vclk_src": f"vclk_src clk_s 0 {pwl(clock_points(edges + [test_edge], bench.vdd))}",
+        "vinp_src": f"vinp_src inp_s 0 {pwl(inp)}",
+        "vinn_src": f"vinn_src inn_s 0 {pwl(inn)}",
+    }
+    for pin, old, new in zip(PINS, pin_levels(*before), pin_levels(*after)):
+        levels = [(0.0, bench.vdd * old), (start, bench.vdd * old), (start + EDGE, bench.vdd * new)]
+        replace[f"v{pin}_src"] = f"v{pin}_src {pin}_s 0 {pwl(levels)}"
+    deck = bench.deck(bench.sources(after[0], after[1], 0.0), analysis=False)
+    title, body = deck.split("\n", 1)
+    body = body.replace(bench.includes, "", 1)
+    lines = body.splitlines()
+    for name, line in replace.items():
+        found = [index for index, text in enumerate(lines) if text.split(" ", 1)[0] == name]
+        if len(found) != 1:
+            raise ngspice.SimulationError(f"the bench's deck holds {len(found)} sources named {name}")
+        lines[found[0]] = line
+    if lines[-1] != ".end":
+        raise ngspice.SimulationError("the bench's deck does not end on .end")
+    lines[-1:] = [".param threshold=0", ".param overdrive=0",
+                  f".tran {STEP:.1e} {read_at + 2 * EDGE:.6e} 0 {MAX_STEP:.1e}",
+                  f".meas tran first_decision_v find v(outp) at={read_at:.6e}", ".end"]
+    return title, "\n".join(lines) + "\n"

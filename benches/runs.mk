@@ -4,7 +4,7 @@
 
 RUNS := build/runs
 
-.PHONY: mismatch trim-curve-samples trim-drift crossings error-budget plots
+.PHONY: mismatch trim-curve-samples trim-drift trim-clocking crossings error-budget plots
 
 # Trim search with the untrimmed threshold on 50 mismatch samples a corner, and
 # the trimmed converter on 4 samples at ss_cold (CI runs it on two)
@@ -19,6 +19,11 @@ trim-curve-samples: layout
 # Trim at 27 C, residual at -40 and 125 C with the same code
 trim-drift: layout
 	signoff sim $(CONFIG) trim_drift --corner tt --samples 10 --out $(RUNS)/trim_drift
+
+# First decisions as a conversion clocks them, against the trim bench's, on 3
+# mismatch samples at ss_cold and ff_hot
+trim-clocking: layout
+	signoff sim $(CONFIG) trim_clocking --corner ss_cold,ff_hot --samples 3 --out $(RUNS)/trim_clocking
 
 # Shortest bench of each block at the crossings of the ranges
 CROSSINGS := ss_cold_bcs,ff_hot_low,ff_hot_wcs,sf_cold,fs_hot
