@@ -13,13 +13,21 @@ ROOT = Path(__file__).resolve().parents[1]
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 PINS = ("trim4", "trim3", "trim2", "trim1", "trim0", "trim_search")
 
-# One decision a run, as the first decision of a conversion: the core sits
-# at its operating point for the code and input, which no earlier decision
-# has disturbed, and the latch clock rises once.
+# One decision a run, as the first decision of a conversion
+# The run starts at the end of the last conversion's last evaluation, from
+# the operating point at the code and input with the latch's input tail
+# discharged, as that evaluation leaves it. In reset the tail then charges
+# only through the input pair's subthreshold current, and at ss_cold it has
+# not settled when the next conversion's first decision comes, seven cycles
+# after that evaluation began. A run from the settled operating point put
+# that decision's threshold up to 0.083 mV off (make trim-clocking).
+CYCLE = 125e-9
 HIGH = 61.5e-9
 EDGE = 1e-9
-FIRST_EDGE = 100e-9
-READ_AT = FIRST_EDGE + 55e-9
+LAST_EVALUATION_END = HIGH + 3 * EDGE / 2
+FIRST_EDGE = 7 * CYCLE - LAST_EVALUATION_END
+DECIDE_AFTER = 55e-9
+READ_AT = FIRST_EDGE + DECIDE_AFTER
 STOP = READ_AT + 2 * EDGE
 STEP = 2e-9
 MAX_STEP = 10e-9
@@ -54,6 +62,21 @@ def latch_prefix(netlist):
     raise ngspice.SimulationError("the comparator holds neither a latch instance nor the extracted net xlatch_on")
 
 
+def latch_tail(netlist):
+    """The latch's input tail in the comparator: xlatch.xinput.tail in the schematic, xlatch_xinput_tail once extracted."""
+    prefix = latch_prefix(netlist)
+    if prefix == "xlatch.":
+        latch = re.search(r"^\.subckt latch\b(.*?)^\.ends", netlist, re.M | re.S | re.I)
+        cell = re.search(r"^\.subckt latch_input\b(.*?)^\.ends", netlist, re.M | re.S | re.I)
+        if latch and cell and re.search(r"^xinput\s", latch[1], re.M | re.I) and re.search(r"^\S+\s+tail\s", cell[1], re.M | re.I):
+            return "xlatch.xinput.tail"
+        raise ngspice.SimulationError("the latch holds no instance xinput of a latch_input with a net tail")
+    body = re.search(r"^\.subckt comparator\b(.*?)^\.ends", netlist, re.M | re.S | re.I)
+    if not re.search(r"\bxlatch_xinput_tail\b", body[1]):
+        raise ngspice.SimulationError("the extracted comparator holds no net xlatch_xinput_tail")
+    return "xlatch_xinput_tail"
+
+
 class Bench:
     """Bias and comparator core, clocked once a run, in the run folder that signoff gives."""
 
@@ -65,6 +88,7 @@ class Bench:
         self.vdd = setting("VDD")
         self.vcm = setting("VCM")
         self.includes = ngspice.signoff_includes()
+        self.tail = latch_tail(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
         self.includes += f'.include "{os.path.expandvars(STDCELLS)}"\n'
         self.temperature = None
         self.runs = 0
@@ -118,6 +142,8 @@ class Bench:
             "xloadp qp outp vdd 0 sg13g2_inv_1",
             "xloadn qn outn vdd 0 sg13g2_inv_1",
             "",
+            "* the latch's input tail as the last evaluation leaves it",
+            f".ic v(xcomp.{self.tail})=0",
             ".save v(outp) v(vbn)",
             "* ngspice's default truncation tolerance, which gave the same decisions",
             "* as the configuration's trtol=1 in a third less time",
@@ -265,8 +291,8 @@ def own_threshold(bench, title, body, stem, centre_mv=0.0, bracket_mv=OWN_BRACKE
 # A first decision as a conversion clocks it
 # In a conversion the first decision follows the last conversion's ten
 # decisions and six cycles in which the top plates are reset and sample,
-# and in the host's search the trim code changes as the conversion starts.
-CYCLE = 125e-9
+# and in the host's search the trim code changes as a conversion starts.
+PREVIOUS_START = 50e-9
 DECISIONS = 10
 CONVERSION_CYCLES = 16
 FIRST_DECISION_CYCLE = 6
@@ -309,27 +335,35 @@ def clock_points(edges, vdd):
     return points
 
 
-def conversion_deck(bench, first_residue, before, after):
-    """Title and body of the bench's deck, clocked as a conversion, for own_threshold.
+def conversion_deck(bench, first_residue, before, after, change_cycles):
+    """Title and body of the bench's deck, clocked as conversions, for own_threshold.
 
-    The last conversion runs at code before = (code, search) with first
-    residue first_residue, then the code turns to after as the next
-    conversion starts, and that conversion's first decision sees the input
-    threshold - overdrive. The devices are the bench's, in its order, so a
-    mismatch sample draws the same deviations.
+    A conversion with first residue first_residue runs, then the next one,
+    whose first decision sees the input threshold - overdrive. The code
+    (code, search) turns from before to after change_cycles cycles before
+    the next conversion starts: 0 as it starts, 16 as the one before
+    starts. The devices are the bench's, in its order, so a mismatch sample
+    draws the same deviations.
     """
-    edges = [FIRST_EDGE + k * CYCLE for k in range(DECISIONS)]
-    start = edges[-1] + CYCLE
+    start = PREVIOUS_START + CONVERSION_CYCLES * CYCLE
+    change = start - change_cycles * CYCLE
+    if not 0 < change <= start:
+        raise ValueError(f"the code can change from 0 to {CONVERSION_CYCLES} cycles before the conversion starts, not {change_cycles!r}")
+    edges = [PREVIOUS_START + (FIRST_DECISION_CYCLE + k) * CYCLE for k in range(DECISIONS)]
     test_edge = start + FIRST_DECISION_CYCLE * CYCLE
-    read_at = test_edge + READ_AT - FIRST_EDGE
+    read_at = test_edge + DECIDE_AFTER
 
-    # plates: each residue from the falling edge after the decision before it
-    # reset to vcm as the next conversion starts, and the test input as it samples
+    # plates: reset to vcm, then each residue of the conversion from the
+    # clock's fall before its decision, reset again as the next conversion
+    # starts, and the test input as it samples
     residues = conversion_residues(first_residue)
-    inp, inn = [(0.0, f"{{vcm+({residues[0] / 2:.9g})}}")], [(0.0, f"{{vcm+({-residues[0] / 2:.9g})}}")]
-    for edge, residue in zip(edges, residues[1:]):
+    sampled = PREVIOUS_START + SAMPLE_CYCLE * CYCLE
+    inp, inn = [(0.0, "{vcm}"), (sampled, "{vcm}")], [(0.0, "{vcm}"), (sampled, "{vcm}")]
+    for time, residue in zip([sampled] + [edge + LAST_EVALUATION_END for edge in edges], residues):
         for points, half in ((inp, residue / 2), (inn, -residue / 2)):
-            points += [(edge + CYCLE / 2, points[-1][1]), (edge + CYCLE / 2 + PLATE_EDGE, f"{{vcm+({half:.9g})}}")]
+            if time > points[-1][0]:
+                points.append((time, points[-1][1]))
+            points.append((time + PLATE_EDGE, f"{{vcm+({half:.9g})}}"))
     for points, sign in ((inp, "+"), (inn, "-")):
         points += [(start, points[-1][1]), (start + PLATE_EDGE, "{vcm}"),
                    (start + SAMPLE_CYCLE * CYCLE, "{vcm}"),
@@ -342,7 +376,7 @@ def conversion_deck(bench, first_residue, before, after):
         "vinn_src": f"vinn_src inn_s 0 {pwl(inn)}",
     }
     for pin, old, new in zip(PINS, pin_levels(*before), pin_levels(*after)):
-        levels = [(0.0, bench.vdd * old), (start, bench.vdd * old), (start + EDGE, bench.vdd * new)]
+        levels = [(0.0, bench.vdd * old), (change, bench.vdd * old), (change + EDGE, bench.vdd * new)]
         replace[f"v{pin}_src"] = f"v{pin}_src {pin}_s 0 {pwl(levels)}"
     deck = bench.deck(bench.sources(after[0], after[1], 0.0), analysis=False)
     title, body = deck.split("\n", 1)

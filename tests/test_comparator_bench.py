@@ -43,6 +43,41 @@ def test_missing_comparator_fails():
         latch_prefix(".subckt preamp a b\n.ends\n")
 
 
+SCHEMATIC_LATCH = """.subckt latch vdd vss inp inn clk outp outn
+xinput vss inp inn clk dp dq latch_input
+.ends latch
+.subckt latch_input vss inp inn clk dp dq
+xtail tail clk vss vss sg13_lv_nmos w=4u l=0.13u
+.ends latch_input
+"""
+
+
+def test_latch_tail_in_schematic_and_extracted():
+    print("latch input tail in the schematic and in the extracted core")
+    from altasar.comparator_bench import latch_tail
+    assert latch_tail(SCHEMATIC + SCHEMATIC_LATCH) == "xlatch.xinput.tail"
+    assert latch_tail(EXTRACTED.replace("C1 xlatch_on", "C1 xlatch_xinput_tail")) == "xlatch_xinput_tail"
+
+
+def test_missing_latch_tail_fails():
+    print("comparators without the latch's input tail")
+    from altasar.comparator_bench import latch_tail
+    for netlist in (SCHEMATIC, SCHEMATIC + SCHEMATIC_LATCH.replace("xtail tail", "xtail foot"), EXTRACTED):
+        with pytest.raises(ngspice.SimulationError):
+            latch_tail(netlist)
+
+
+def test_decision_follows_the_last_evaluation_as_in_a_conversion(monkeypatch, tmp_path):
+    print("one decision a run, seven cycles after the last evaluation began")
+    from altasar.comparator_bench import CYCLE, EDGE, HIGH
+    bench = clocked_bench(monkeypatch, tmp_path)
+    deck = bench.deck(bench.sources(0, False, 0.0))
+    assert ".ic v(xcomp.xlatch_xinput_tail)=0" in deck
+    delay = float(source(deck, "vclk_src").split()[5])
+    assert delay + EDGE / 2 + HIGH + 3 * EDGE / 2 == pytest.approx(7 * CYCLE)
+    assert "find v(outp) at=8.67000e-07" in deck
+
+
 # A first decision as a conversion clocks it
 
 def test_conversion_residues_known():
@@ -82,8 +117,8 @@ def test_clock_points_rise_at_each_edge():
 
 def clocked_bench(monkeypatch, tmp_path):
     from altasar.comparator_bench import Bench
-    for name in ("header.spice", "cells.spice"):
-        (tmp_path / name).write_text("* empty\n")
+    (tmp_path / "header.spice").write_text("* empty\n")
+    (tmp_path / "cells.spice").write_text(EXTRACTED.replace("C1 xlatch_on vss 1.2f", "C1 xlatch_xinput_tail vss 1.2f"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     monkeypatch.setenv("SIGNOFF_VCM", "0.6")
@@ -97,31 +132,45 @@ def source(body, name):
 
 
 def test_conversion_deck_clocks_a_conversion(monkeypatch, tmp_path):
-    print("deck of a conversion from code 0 to code 8 with trim_search")
+    print("deck of two conversions, the code turning from 0 to 8 with trim_search as the second starts")
     from altasar.comparator_bench import conversion_deck
     bench = clocked_bench(monkeypatch, tmp_path)
-    title, body = conversion_deck(bench, 2e-3, (0, False), (8, True))
+    title, body = conversion_deck(bench, 2e-3, (0, False), (8, True), 0)
 
-    # first decision of the next conversion, 16 cycles after the last one's first
-    assert ".meas tran first_decision_v find v(outp) at=2.155000e-06" in body
+    # first decision of the second conversion, 22 cycles after the first one starts at 50 ns
+    assert ".meas tran first_decision_v find v(outp) at=2.855000e-06" in body
     assert source(body, "vclk_src").count(" 1.2 ") == 2 * 11
 
-    # the code turns as the next conversion starts: trim3 and trim_search rise, trim4 stays low
-    assert source(body, "vtrim3_src").endswith("1.350000e-06 0 1.351000e-06 1.2)")
-    assert source(body, "vtrim_search_src").endswith("1.351000e-06 1.2)")
-    assert source(body, "vtrim4_src").endswith("1.351000e-06 0)")
+    # the code turns as the second conversion starts: trim3 and trim_search rise, trim4 stays low
+    assert source(body, "vtrim3_src").endswith("2.050000e-06 0 2.051000e-06 1.2)")
+    assert source(body, "vtrim_search_src").endswith("2.051000e-06 1.2)")
+    assert source(body, "vtrim4_src").endswith("2.051000e-06 0)")
 
-    # the test input after sampling, positive on inp
-    assert source(body, "vinp_src").endswith("{vcm+0.5*(threshold-overdrive)})")
+    # the first residue as the first conversion samples, its last after its ninth
+    # decision, and the test input as the second samples, positive on inp
+    assert "6.780000e-07 {vcm+(0.001)}" in source(body, "vinp_src")
+    assert "1.866000e-06 {vcm+(2.34375e-05)}" in source(body, "vinp_src")
+    assert "1.866000e-06 {vcm+(-2.34375e-05)}" in source(body, "vinn_src")
+    assert source(body, "vinp_src").endswith("2.678000e-06 {vcm+0.5*(threshold-overdrive)})")
     assert source(body, "vinn_src").endswith("{vcm-0.5*(threshold-overdrive)})")
-    assert "1.165500e-06 {vcm+(2.34375e-05)}" in source(body, "vinp_src")
+
+
+def test_conversion_deck_code_turns_a_conversion_earlier(monkeypatch, tmp_path):
+    print("code turning as the first conversion starts, and too early to fit")
+    from altasar.comparator_bench import conversion_deck
+    bench = clocked_bench(monkeypatch, tmp_path)
+    title, body = conversion_deck(bench, 2e-3, (0, False), (8, True), 16)
+    assert source(body, "vtrim3_src").endswith("5.000000e-08 0 5.100000e-08 1.2)")
+    for cycles in (17, -1):
+        with pytest.raises(ValueError):
+            conversion_deck(bench, 2e-3, (0, False), (8, True), cycles)
 
 
 def test_conversion_deck_keeps_the_bench_devices_in_order(monkeypatch, tmp_path):
     print("devices of the clocked deck against the bench's deck")
     from altasar.comparator_bench import conversion_deck
     bench = clocked_bench(monkeypatch, tmp_path)
-    title, body = conversion_deck(bench, -2e-3, (0, False), (0, False))
+    title, body = conversion_deck(bench, -2e-3, (0, False), (0, False), 0)
     plain = bench.deck(bench.sources(0, False, 0.0), analysis=False)
 
     def devices(text):
