@@ -262,20 +262,53 @@ def own_threshold(bench, title, body, stem, centre_mv=0.0, bracket_mv=OWN_BRACKE
     if not first or not tran:
         raise ngspice.SimulationError(f"the deck {title!r} has no .tran or no measure 'first_decision_v find v(outp) at=...'")
     circuit = "\n".join(line for line in body.splitlines() if not re.match(r"\s*\.(tran|meas)", line, re.I))
-    pipe = ngspice.Pipe("\n".join([title, bench.includes, circuit]), bench.folder, stem)
+    deck = "\n".join([title, bench.includes, circuit])
+    pipes = [ngspice.Pipe(deck, bench.folder, stem)]
     probes = []
+
+    def run_in_pipe(value):
+        pipe = pipes[-1]
+        pipe.command(f"alterparam threshold = {value * 1e-3:.9g}")
+        pipe.command("alterparam overdrive = 0")
+        pipe.command("reset")
+        pipe.command(f"tran {STEP:.1e} {tran[1]} 0 {MAX_STEP:.1e}")
+        return (pipe.measure("tran", "probe", "find v(vbn) at=0"),
+                pipe.measure("tran", "first_decision_v", f"find v(outp) {first[1]}"))
+
+    # A run that stops on 'timestep too small' runs again in a deck of its
+    # own with tighter tolerances, as the bench's decisions do, and a new
+    # pipe takes the next run.
+    def run_again(value):
+        pipes.pop().close()
+        for attempt, option in enumerate(RERUN_OPTIONS, start=1):
+            bench.reruns += 1
+            lines = [line for line in deck.splitlines() if not line.lower().startswith(PLACEHOLDERS)]
+            end = max(index for index, line in enumerate(lines) if line.strip().lower() == ".end")
+            lines[end:end + 1] = [f".param threshold={value * 1e-3:.9g}", ".param overdrive=0", option,
+                                  f".tran {STEP:.1e} {tran[1]} 0 {MAX_STEP:.1e}",
+                                  ".meas tran probe find v(vbn) at=0",
+                                  f".meas tran first_decision_v find v(outp) {first[1]}", ".end"]
+            try:
+                found = ngspice.run("\n".join(lines) + "\n", bench.folder, f"{stem}_rerun{bench.reruns}")
+                break
+            except ngspice.SimulationError as again:
+                if "timestep too small" not in str(again).lower() or attempt == len(RERUN_OPTIONS):
+                    raise
+        pipes.append(ngspice.Pipe(deck, bench.folder, f"{stem}_{bench.reruns}"))
+        return found["probe"], found["first_decision_v"]
 
     def decide(inputs_mv):
         result = []
         for value in inputs_mv:
-            pipe.command(f"alterparam threshold = {value * 1e-3:.9g}")
-            pipe.command("alterparam overdrive = 0")
-            pipe.command("reset")
-            pipe.command(f"tran {STEP:.1e} {tran[1]} 0 {MAX_STEP:.1e}")
-            probes.append(pipe.measure("tran", "probe", "find v(vbn) at=0"))
+            try:
+                probe, level = run_in_pipe(value)
+            except ngspice.SimulationError as error:
+                if "timestep too small" not in str(error).lower():
+                    raise
+                probe, level = run_again(value)
+            probes.append(probe)
             if abs(probes[-1] - probes[0]) > 1e-5:
                 raise ngspice.SimulationError(f"vbn at the operating point moved between runs of {stem} ({probes[0]:.9g} V, then {probes[-1]:.9g} V)")
-            level = pipe.measure("tran", "first_decision_v", f"find v(outp) {first[1]}")
             if 0.1 * bench.vdd < level < 0.9 * bench.vdd:
                 raise ngspice.SimulationError(f"the first decision of {stem} is {level:.3f} V, not a logic level")
             result.append(level > bench.vdd / 2)
@@ -284,7 +317,8 @@ def own_threshold(bench, title, body, stem, centre_mv=0.0, bracket_mv=OWN_BRACKE
     try:
         return trim.bisect(decide, [centre_mv - bracket_mv], [centre_mv + bracket_mv], halvings, rising=True)[0], probes[0]
     finally:
-        pipe.close()
+        for pipe in pipes:
+            pipe.close()
 
 
 

@@ -179,3 +179,63 @@ def test_conversion_deck_keeps_the_bench_devices_in_order(monkeypatch, tmp_path)
     assert devices(body) == devices(plain.split("\n", 1)[1])
     assert len(devices(body)) > 10
     assert title == plain.split("\n", 1)[0]
+
+
+# A deck's own threshold, on a toy comparator with a known threshold
+
+TOY = """.param threshold=0
+.param overdrive=0
+vbn vbn 0 0.35
+vinp inp 0 {0.6+0.5*(threshold-overdrive)}
+vinn inn 0 {0.6-0.5*(threshold-overdrive)}
+bout outp 0 v = 0.6 + 0.6*tanh(1e7*(v(inp)-v(inn)-0.3e-3))
+rout outp 0 1k
+.tran 1n 10n
+.meas tran first_decision_v find v(outp) at=5n
+.end
+"""
+
+
+def toy_bench(tmp_path):
+    from types import SimpleNamespace
+    return SimpleNamespace(includes="", folder=tmp_path, vdd=1.2, reruns=0)
+
+
+def test_own_threshold_finds_a_known_threshold(tmp_path):
+    print("toy comparator at +0.3 mV, bisected about -1 mV and about +2 mV")
+    from altasar.comparator_bench import own_threshold
+    bench = toy_bench(tmp_path)
+    found, probe = own_threshold(bench, "toy comparator", TOY, "toy", centre_mv=-1.0, bracket_mv=5.0, halvings=10)
+    assert found == pytest.approx(0.3, abs=0.01)
+    assert probe == pytest.approx(0.35)
+    found, _ = own_threshold(bench, "toy comparator", TOY.replace("-0.3e-3", "+0.3e-3"), "toy_negative",
+                             centre_mv=2.0, bracket_mv=5.0, halvings=10)
+    assert found == pytest.approx(-0.3, abs=0.01)
+    assert bench.reruns == 0
+
+
+def test_own_threshold_runs_a_stopped_run_again(monkeypatch, tmp_path):
+    print("toy comparator whose first run in the pipe stops on 'timestep too small'")
+    from altasar.comparator_bench import own_threshold
+    command = ngspice.Pipe.command
+    stops = []
+
+    def stopping(self, line):
+        if line.startswith("tran") and not stops:
+            stops.append(line)
+            raise ngspice.SimulationError("ngspice: doAnalyses: TRAN:  Timestep too small; trouble with node \"vref\"")
+        return command(self, line)
+
+    monkeypatch.setattr(ngspice.Pipe, "command", stopping)
+    bench = toy_bench(tmp_path)
+    found, _ = own_threshold(bench, "toy comparator", TOY, "toy", bracket_mv=5.0, halvings=10)
+    assert found == pytest.approx(0.3, abs=0.01)
+    assert bench.reruns == 1 and len(stops) == 1
+    assert (tmp_path / "toy_rerun1.log").is_file()
+
+
+def test_own_threshold_refuses_a_deck_without_its_measure(tmp_path):
+    print("deck without its first_decision_v measure")
+    from altasar.comparator_bench import own_threshold
+    with pytest.raises(ngspice.SimulationError):
+        own_threshold(toy_bench(tmp_path), "toy comparator", TOY.replace("first_decision_v", "decision"), "toy")
