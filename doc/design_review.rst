@@ -134,12 +134,18 @@ the covering run belongs to later work, the row says so.
        unlike the first decision of a conversion.
      - medium
      - The comparator benches take each decision in a run of its own,
-       from the operating point at its code and input, as the first
-       decision after a long idle phase (at first one decision a 1 us
-       slot, each deck at one code). A trim made at 27 C is held at -40
-       and 125 C by the ``trim_drift`` bench.
-     - ``trim`` and ``trim_curve`` benches; ``make trim-drift`` (outside
-       CI, recorded in the README): on the extracted core of commit
+       from the operating point at its code and input with the latch's
+       input tail as the last evaluation leaves it, and the latch clock
+       rises seven cycles after that evaluation began, as for a
+       conversion's first decision. From the settled operating point, the
+       thresholds at ss_cold had been up to 0.083 mV off
+       (``doc/notes/trim-bench-first-decision.md``). The host discards the
+       conversion that starts with a new trim code. A trim made at 27 C is
+       held at -40 and 125 C by the ``trim_drift`` bench.
+     - ``make trim-clocking`` (outside CI, recorded in the README): first
+       decisions after a whole conversion against the bench's thresholds,
+       3 samples at ss_cold and ff_hot; ``trim`` and ``trim_curve``
+       benches; ``make trim-drift``: on the extracted core of commit
        8e03a0f a trim made at 27 C left up to 1.28 mV at -40 C; with the
        balanced latch wiring of commit bdb5963 at most 0.79 mV on 10
        samples at tt
@@ -176,9 +182,13 @@ the covering run belongs to later work, the row says so.
      - The stops are numerical (any small change to a stopped deck let it
        finish). The latch clock comes from a kit buffer, and a stopped
        comparator deck is rerun at tighter tolerances, which the bench
-       counts and prints.
+       counts and prints. The start-up asked for beside it, a 1 ms supply
+       ramp with the reference 20 us later, is a deck of its own at
+       ss_cold and ff_hot.
      - ``make mismatch``: the trim bench on 50 mismatch samples a
-       corner, outside CI
+       corner, outside CI; rows ``bias_startup_slow_ramp`` and
+       ``trim_startup`` (the trim DAC's shift at level -15, which follows
+       its unit current)
    * - X1
      - The first look at the crossings of the ranges ran only the short
        block benches, on the first cut.

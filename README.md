@@ -162,7 +162,9 @@ The preamp is sized by the gm/ID method. `make gmid` sweeps sg13_lv devices in n
 | `decision`, `recovery` | command | comparator core at 1 mV overdrive, and one bit after a full-scale decision, both about the core's own threshold (the decision deck's bisected on its own netlist) |
 | `noise` | deck | `.noise` of the preamp, and of the latch pair referred through the preamp gain |
 | `startup` | deck | bias from a supply and reference ramp, loaded by the whole comparator core |
+| `startup_ramp` | deck | a 1 ms supply ramp with the reference 20 us after it: the bias's current, and the trim DAC's shift at level -15, which follows its unit current |
 | `trim` | command | comparator core with seeded noise, the host's trim search with votes, residual offset by bisection |
+| `trim_clocking` | command | for `make trim-clocking`: thresholds of first decisions after a whole conversion, against the trim bench's |
 | `trim_curve`, `trim_ends` | command | thresholds beside every carry and at every search step of the trim DAC; levels 0 and ±15 alone at the low supply |
 | `converter` | command | whole converter with the SAR RTL in Icarus through d_cosim: trim search, a 16-point DC sweep, then the model's codes for the same points |
 | `converter_trimmed` | command | whole converter on two mismatch samples at ss_cold: trim search, then a quarter LSB either side of mid-scale |
@@ -172,7 +174,7 @@ The preamp is sized by the gm/ID method. `make gmid` sweeps sg13_lv devices in n
 | `logic` | command | self-checking testbench around the model and the SAR RTL, and the reset test, in Icarus |
 | `flow` | command | the SAR logic through the stock OpenROAD flow, routed, timed at the slow and fast corners with a 5 % derate |
 
-The comparator's command benches keep one ngspice process in pipe mode a temperature (`Pipe` in `altasar/ngspice.py`): the core's netlist is parsed once, and each decision is a run of its own from the operating point at its code and input, with the sources altered between runs. A run that stops on 'timestep too small' is run again in a deck of its own with tighter tolerances. Comparator noise is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in a transient. `scripts/kit_rules.py` measures the substrate-tie distance (LU.b) and the wide-metal spacing rules on the drawn core in KLayout, and `make test` runs it.
+The comparator's command benches keep one ngspice process in pipe mode a temperature (`Pipe` in `altasar/ngspice.py`): the core's netlist is parsed once, and each decision is a run of its own from the operating point at its code and input, with the sources altered between runs. Each run starts as the last conversion's last evaluation ends, with the latch's input tail discharged, and the latch clock rises seven cycles after that evaluation began, as for a conversion's first decision (`doc/notes/trim-bench-first-decision.md`). A run that stops on 'timestep too small' is run again in a deck of its own with tighter tolerances. Comparator noise is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in a transient. `scripts/kit_rules.py` measures the substrate-tie distance (LU.b) and the wide-metal spacing rules on the drawn core in KLayout, and `make test` runs it.
 
 ## Run times
 

@@ -55,13 +55,13 @@ While rst_n is low the bottom switches track the input, the top switches stay op
 
 ## Trim procedure
 
-You trim the comparator once after power-up, with the inputs shorted at 0.5 V:
+You trim the comparator once after power-up, no sooner than 10 us after the reference has arrived, with the inputs shorted at 0.5 V:
 
 1. Set trim[4:0] to zero and trim_search low, and convert. The first decision of the conversion (data[9]) gives the sign of the offset. Set trim[4] to 1 if data[9] is 1, else to 0.
 2. Set trim_search high. For trim[3] down to trim[0], set the bit, convert, and clear the bit again if the first decision has changed sign.
 3. Set trim_search low and keep trim[4:0] for operation.
 
-Take each decision as the majority of 9 conversions, so that comparator noise does not move the result. Each test then sits half a step beyond a trim level, so the search ends on the nearest level, and the residual is at most half a step plus the trim DAC's error. On the extracted core a trim made at 27 C moved by up to 0.9 mV at -40 C, so you should repeat the trim when the die temperature has moved far from the temperature of the last trim.
+Take each decision as the majority of 9 conversions, so that comparator noise does not move the result, and discard the conversion that starts as trim[4:0] or trim_search changes: at ss_cold the trim DAC has not quite settled by that conversion's first decision (0.054 mV from its settled threshold on the extracted core, `make trim-clocking`), and it has by the next one. Each test then sits half a step beyond a trim level, so the search ends on the nearest level, and the residual is at most half a step plus the trim DAC's error. On the extracted core a trim made at 27 C left at most 0.79 mV at -40 C and 0.58 mV at 125 C on 10 mismatch samples at tt (`make trim-drift`, layout of commit bdb5963), so you should repeat the trim when the die temperature has moved far from the temperature of the last trim.
 
 ## Results
 
