@@ -14,18 +14,22 @@ STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.sp
 PINS = ("trim4", "trim3", "trim2", "trim1", "trim0", "trim_search")
 
 # One decision a run, as the first decision of a conversion
-# The run starts at the end of the last conversion's last evaluation, from
-# the operating point at the code and input with the latch's input tail
-# discharged, as that evaluation leaves it. In reset the tail then charges
-# only through the input pair's subthreshold current, and at ss_cold it has
-# not settled when the next conversion's first decision comes, seven cycles
-# after that evaluation began. A run from the settled operating point put
-# that decision's threshold up to 0.083 mV off (make trim-clocking).
+# Each evaluation pulls the latch's input tail to vss, and in reset the tail
+# charges only through the input pair's subthreshold current. At ss_cold it
+# has not settled when the next conversion's first decision comes, seven
+# cycles after the last evaluation began, and from the settled operating
+# point that decision's threshold came out up to 0.083 mV off (make
+# trim-clocking). So at each temperature one idle run starts as an
+# evaluation ends, with the tail discharged, and finds the tail's voltage
+# 100 ns before the next first decision. Each decision run then starts from
+# the operating point at its code and input with the tail held there, and
+# the latch clock rises 100 ns later.
 CYCLE = 125e-9
 HIGH = 61.5e-9
 EDGE = 1e-9
 LAST_EVALUATION_END = HIGH + 3 * EDGE / 2
-FIRST_EDGE = 7 * CYCLE - LAST_EVALUATION_END
+FIRST_EDGE = 100e-9
+IDLE = 7 * CYCLE - LAST_EVALUATION_END - FIRST_EDGE
 DECIDE_AFTER = 55e-9
 READ_AT = FIRST_EDGE + DECIDE_AFTER
 STOP = READ_AT + 2 * EDGE
@@ -95,6 +99,7 @@ class Bench:
         self.reruns = 0
         self.probes = {}
         self.pipes = {}
+        self.tail_start = {}
         atexit.register(self.close)
 
     def sources(self, code, search, input_mv):
@@ -104,8 +109,19 @@ class Bench:
             values[f"v{pin}_src"] = self.vdd * level
         return values
 
-    def deck(self, values, analysis=True):
-        """Deck for one decision with its sources at values; without the analysis for a pipe."""
+    def deck(self, values, analysis=True, tail_start=None, clocked=True):
+        """Deck for one decision with its sources at values; without the analysis for a pipe.
+
+        The latch's input tail starts at tail_start, by default the idle
+        run's voltage at the bench's temperature. Without clocked the latch
+        clock stays low, for the idle run.
+        """
+        if tail_start is None:
+            if self.temperature not in self.tail_start:
+                raise ngspice.SimulationError("the latch's input tail has no idle voltage at this temperature yet")
+            tail_start = self.tail_start[self.temperature]
+        clock = (f"pulse(0 {{vdd}} {FIRST_EDGE - EDGE / 2:.5e} {EDGE:.1e} {EDGE:.1e} {HIGH:.5e} {2 * STOP:.5e})"
+                 if clocked else "dc 0")
         lines = [
             "Comparator core, one decision a run",
             self.includes,
@@ -118,7 +134,7 @@ class Bench:
             "* behind their closed reference switches",
             "xvref_wire vref 0 cap_cmim w=5u l=5u",
             "xvref_arrays vref 0 cap_cmim w=49.6u l=49.6u",
-            f"vclk_src clk_s 0 pulse(0 {{vdd}} {FIRST_EDGE - EDGE / 2:.5e} {EDGE:.1e} {EDGE:.1e} {HIGH:.5e} {2 * STOP:.5e})",
+            f"vclk_src clk_s 0 {clock}",
             "rclk clk_s clk_in 100",
             "* latch clock from a logic output cell, as in the converter, with its wire",
             "xclk_buf clk clk_in vdd 0 sg13g2_buf_2",
@@ -142,8 +158,8 @@ class Bench:
             "xloadp qp outp vdd 0 sg13g2_inv_1",
             "xloadn qn outn vdd 0 sg13g2_inv_1",
             "",
-            "* the latch's input tail as the last evaluation leaves it",
-            f".ic v(xcomp.{self.tail})=0",
+            "* the latch's input tail as an idle phase leaves it",
+            f".ic v(xcomp.{self.tail})={tail_start:.9g}",
             ".save v(outp) v(vbn)",
             "* ngspice's default truncation tolerance, which gave the same decisions",
             "* as the configuration's trtol=1 in a third less time",
@@ -157,9 +173,34 @@ class Bench:
                       f".meas tran decision0 find v(outp) at={READ_AT:.5e}"]
         return "\n".join(lines + [".end"]) + "\n"
 
+    def idle_tail(self):
+        """The latch's input tail in V, 100 ns before a first decision, from an idle run at the bench's temperature.
+
+        The run starts as the last conversion's last evaluation ends, with
+        the tail discharged, at code 0 and no input, and the latch clock
+        stays low.
+        """
+        if self.temperature not in self.tail_start:
+            stem = "core_idle" if self.temperature is None else f"core_idle_{self.temperature:g}C"
+            deck = self.deck(self.sources(0, False, 0.0), analysis=False, tail_start=0.0, clocked=False)
+            deck = deck.replace("\n.end\n", "\n".join(["", f".save v(xcomp.{self.tail})",
+                                                      f".tran {STEP:.1e} {IDLE:.5e} 0 {MAX_STEP:.1e}",
+                                                      ".meas tran probe find v(vbn) at=0",
+                                                      f".meas tran tail_start find v(xcomp.{self.tail}) at={IDLE:.5e}",
+                                                      ".end", ""]))
+            found = ngspice.run(deck, self.folder, stem)
+            first = self.probes.setdefault(self.temperature, found["probe"])
+            if abs(found["probe"] - first) > 1e-5:
+                raise ngspice.SimulationError(f"vbn at the idle run's operating point is {found['probe']:.9g} V, the bench's {first:.9g} V, so they saw different mismatch draws")
+            if not 0 < found["tail_start"] < self.vdd:
+                raise ngspice.SimulationError(f"the latch's input tail ends the idle run at {found['tail_start']:.4g} V")
+            self.tail_start[self.temperature] = found["tail_start"]
+        return self.tail_start[self.temperature]
+
     def pipe(self):
         """The ngspice process in pipe mode at the bench's temperature, started on first use."""
         if self.temperature not in self.pipes:
+            self.idle_tail()
             stem = "core_pipe" if self.temperature is None else f"core_pipe_{self.temperature:g}C"
             self.pipes[self.temperature] = ngspice.Pipe(self.deck(self.sources(0, False, 0.0), analysis=False),
                                                         self.folder, stem)
@@ -412,7 +453,7 @@ def conversion_deck(bench, first_residue, before, after, change_cycles):
     for pin, old, new in zip(PINS, pin_levels(*before), pin_levels(*after)):
         levels = [(0.0, bench.vdd * old), (change, bench.vdd * old), (change + EDGE, bench.vdd * new)]
         replace[f"v{pin}_src"] = f"v{pin}_src {pin}_s 0 {pwl(levels)}"
-    deck = bench.deck(bench.sources(after[0], after[1], 0.0), analysis=False)
+    deck = bench.deck(bench.sources(after[0], after[1], 0.0), analysis=False, tail_start=0.0)
     title, body = deck.split("\n", 1)
     body = body.replace(bench.includes, "", 1)
     lines = body.splitlines()

@@ -67,15 +67,21 @@ def test_missing_latch_tail_fails():
             latch_tail(netlist)
 
 
-def test_decision_follows_the_last_evaluation_as_in_a_conversion(monkeypatch, tmp_path):
-    print("one decision a run, seven cycles after the last evaluation began")
-    from altasar.comparator_bench import CYCLE, EDGE, HIGH
+def test_decision_follows_the_idle_tail_as_in_a_conversion(monkeypatch, tmp_path):
+    print("one decision a run, the tail from the idle run, the clock 100 ns later")
+    from altasar.comparator_bench import CYCLE, FIRST_EDGE, IDLE, LAST_EVALUATION_END
     bench = clocked_bench(monkeypatch, tmp_path)
+    with pytest.raises(ngspice.SimulationError):
+        bench.deck(bench.sources(0, False, 0.0))
+    bench.tail_start[None] = 0.777
     deck = bench.deck(bench.sources(0, False, 0.0))
-    assert ".ic v(xcomp.xlatch_xinput_tail)=0" in deck
-    delay = float(source(deck, "vclk_src").split()[5])
-    assert delay + EDGE / 2 + HIGH + 3 * EDGE / 2 == pytest.approx(7 * CYCLE)
-    assert "find v(outp) at=8.67000e-07" in deck
+    assert ".ic v(xcomp.xlatch_xinput_tail)=0.777" in deck
+    assert float(source(deck, "vclk_src").split()[5]) == pytest.approx(FIRST_EDGE - 0.5e-9)
+    assert "find v(outp) at=1.55000e-07" in deck
+
+    # the idle run and the run after it end seven cycles after the last evaluation began
+    assert LAST_EVALUATION_END + IDLE + FIRST_EDGE == pytest.approx(7 * CYCLE)
+    assert source(bench.deck(bench.sources(0, False, 0.0), tail_start=0.0, clocked=False), "vclk_src") == "vclk_src clk_s 0 dc 0"
 
 
 # A first decision as a conversion clocks it
@@ -171,7 +177,7 @@ def test_conversion_deck_keeps_the_bench_devices_in_order(monkeypatch, tmp_path)
     from altasar.comparator_bench import conversion_deck
     bench = clocked_bench(monkeypatch, tmp_path)
     title, body = conversion_deck(bench, -2e-3, (0, False), (0, False), 0)
-    plain = bench.deck(bench.sources(0, False, 0.0), analysis=False)
+    plain = bench.deck(bench.sources(0, False, 0.0), analysis=False, tail_start=0.0)
 
     def devices(text):
         return [line.split(" ", 1)[0] for line in text.splitlines() if line and line[0].lower() in "xrc"]
