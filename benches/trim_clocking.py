@@ -1,9 +1,9 @@
 """First decisions as a conversion clocks them, against the trim bench's.
 
 The trim bench takes each decision in a run of its own, from the operating
-point at its code and input with the latch's input tail as the last
-evaluation leaves it, and the latch clock rising seven cycles after that
-evaluation began. In a conversion the first decision follows the last
+point at its code and input with the latch's input tail where an idle run
+from the end of an evaluation leaves it, 100 ns before the latch clock
+rises. In a conversion the first decision follows the last
 conversion's ten decisions and six cycles of reset and sampling, and in
 the host's search the trim code changes as a conversion starts. For each
 case the first decision's threshold is bisected on the bench's deck

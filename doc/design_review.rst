@@ -135,9 +135,9 @@ the covering run belongs to later work, the row says so.
      - medium
      - The comparator benches take each decision in a run of its own,
        from the operating point at its code and input with the latch's
-       input tail as the last evaluation leaves it, and the latch clock
-       rises seven cycles after that evaluation began, as for a
-       conversion's first decision. From the settled operating point, the
+       input tail where the idle phase of a conversion leaves it, from an
+       idle run that starts as an evaluation ends, as for a conversion's
+       first decision. From the settled operating point, the
        thresholds at ss_cold had been up to 0.083 mV off
        (``doc/notes/trim-bench-first-decision.md``). The host discards the
        conversion that starts with a new trim code. A trim made at 27 C is

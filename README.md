@@ -71,6 +71,19 @@ Ten mismatch samples of the extracted core were trimmed at tt and 27 C, and thei
 
 The same run with the layout of commit 8e03a0f had left up to 1.28 mV at -40 C, with every threshold moving up when cold (by 0.45 mV on average). `doc/notes/trim-drift-extracted.md` traces that to clock and logic wiring that coupled more into one latch output than the other, and describes the balanced layout.
 
+### make trim-clocking
+
+The threshold of a conversion's first decision, bisected on the trim bench's own devices clocked as two conversions (the first on the residues of shorted inputs, from a first residue of +2 mV or -2 mV, then six cycles of reset and sampling before the second's first decision), against the trim bench's threshold at the same code, on 3 mismatch samples at ss_cold and ff_hot on the extracted core. In one case the code stays at level 0; in the others it turns from level 0 to the search's first test (bit 3 with trim_search high), either as the tested conversion starts or as the one before it starts. The table gives the largest distance between the two thresholds; 0.005 mV is the clocked bisection's half step.
+
+| Bench | Corner | Code held | Code turned as the conversion starts | Code turned a conversion earlier |
+|---|---|---|---|---|
+| commit 2c3863f: decisions from the settled operating point | ss_cold | 0.083 mV | 0.122 mV | not run |
+| | ff_hot | 0.005 mV | 0.024 mV | not run |
+| commit 40c0f56: the tail from an idle run seven cycles long | ss_cold | 0.005 mV | 0.054 mV | 0.015 mV |
+| | ff_hot | 0.005 mV | 0.024 mV | 0.005 mV |
+
+The first run found the trim bench's thresholds up to 0.083 mV off at ss_cold, from the latch's input tail, which charges slowly in reset (`doc/notes/trim-bench-first-decision.md`); the bench now starts each decision with the tail where an idle phase of a conversion leaves it. Commit 55ea32a, which ran the whole idle phase in every decision run, gave the same figures as commit 40c0f56 in this run; before it, a try of commit b935832 stopped on 'timestep too small' in sample 2 at ss_cold, and the clocked bisection now runs such a run again in a deck of its own, as the bench does (twice there in the run of 55ea32a, none in that of 40c0f56). A code turned as the conversion starts has not quite settled by its first decision at ss_cold, so the host discards that conversion (datasheet, trim procedure). With commit 40c0f56 each sample took 10 to 12 min wall, 6 side by side on 8 cores, and 614 to 710 CPU seconds.
+
 ### make crossings
 
 Each block's shortest bench ran at five crossings of the ranges on the extracted core, with the layout of commit bdb5963: ss, -40 C, 1.08 V with bcs passives (ss_cold_bcs); ff, 125 C, 1.08 V with bcs passives (ff_hot_low) and with wcs passives at 1.32 V (ff_hot_wcs); sf, -40 C, 1.08 V (sf_cold); fs, 125 C, 1.08 V (fs_hot). Every row was met. The block benches took 7.5 min wall on 8 cores and 36 CPU minutes.
@@ -174,7 +187,7 @@ The preamp is sized by the gm/ID method. `make gmid` sweeps sg13_lv devices in n
 | `logic` | command | self-checking testbench around the model and the SAR RTL, and the reset test, in Icarus |
 | `flow` | command | the SAR logic through the stock OpenROAD flow, routed, timed at the slow and fast corners with a 5 % derate |
 
-The comparator's command benches keep one ngspice process in pipe mode a temperature (`Pipe` in `altasar/ngspice.py`): the core's netlist is parsed once, and each decision is a run of its own from the operating point at its code and input, with the sources altered between runs. Each run starts as the last conversion's last evaluation ends, with the latch's input tail discharged, and the latch clock rises seven cycles after that evaluation began, as for a conversion's first decision (`doc/notes/trim-bench-first-decision.md`). A run that stops on 'timestep too small' is run again in a deck of its own with tighter tolerances. Comparator noise is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in a transient. `scripts/kit_rules.py` measures the substrate-tie distance (LU.b) and the wide-metal spacing rules on the drawn core in KLayout, and `make test` runs it.
+The comparator's command benches keep one ngspice process in pipe mode a temperature (`Pipe` in `altasar/ngspice.py`): the core's netlist is parsed once, and each decision is a run of its own from the operating point at its code and input, with the sources altered between runs. The latch's input tail starts each run where an idle phase of a conversion leaves it 100 ns before its first decision, from one idle run a temperature that starts as an evaluation ends, and the latch clock rises 100 ns later (`doc/notes/trim-bench-first-decision.md`). A run that stops on 'timestep too small' is run again in a deck of its own with tighter tolerances. Comparator noise is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in a transient. `scripts/kit_rules.py` measures the substrate-tie distance (LU.b) and the wide-metal spacing rules on the drawn core in KLayout, and `make test` runs it.
 
 ## Run times
 

@@ -8,6 +8,8 @@ Comparing every node of the two runs just before the latch edge (sample 2 at ss_
 
 ## Fix
 
-Each of the bench's runs now starts as the last conversion's last evaluation ends: the operating point holds the tail at vss (`.ic`), and the latch clock rises 812 ns later, seven cycles after that evaluation began, as the next conversion's first decision does. A whole run then costs about what it did, since the added idle time takes large time steps. With this bench (commit 55ea32a) the clocked and the bench's thresholds agreed within 0.005 mV, the bisection's half step, on every sample at both corners.
+The bench now runs, once at each temperature, an idle run that starts as the last conversion's last evaluation ends, with the tail held at vss by the operating point (`.ic`), and reads the tail's voltage 100 ns before the next first decision would come, seven cycles after that evaluation began. Every decision run then starts from the operating point at its code and input with the tail at that voltage, and the latch clock rises 100 ns later. With this bench (commit 40c0f56) the clocked and the bench's thresholds agreed within 0.005 mV, the bisection's half step, on every sample at both corners.
+
+A first version of the fix (commit 55ea32a) ran the whole idle phase, 812 ns, in every decision run. It agreed as closely, but trim samples took more CPU time (26 % and 6 % more on two samples at tt, run side by side with the old bench), which the trim curve's CI part could not afford; with the idle run once a temperature, four samples at tt took 2 % more than with the old bench, run side by side.
 
 The same run found that the trim DAC needs longer than one conversion to settle after a code change at ss_cold: with the code turned from level 0 to the search's first test as the conversion started, the first decision was 0.044 to 0.054 mV from the settled threshold (0.015 to 0.024 mV at ff_hot); with the code turned a conversion earlier, within 0.015 mV. The host's trim procedure in the datasheet therefore discards the conversion that starts with a new code.
