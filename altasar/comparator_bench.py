@@ -22,8 +22,8 @@ PINS = ("trim4", "trim3", "trim2", "trim1", "trim0", "trim_search")
 # trim-clocking). So at each temperature one idle run starts as an
 # evaluation ends, with the tail discharged, and finds the tail's voltage
 # 100 ns before the next first decision. Each decision run then starts from
-# the operating point at its code and input with the tail held there, and
-# the latch clock rises 100 ns later.
+# the operating point at its code and input with the tail at that voltage,
+# and the latch clock rises 100 ns later.
 CYCLE = 125e-9
 HIGH = 61.5e-9
 EDGE = 1e-9
