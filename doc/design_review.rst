@@ -44,7 +44,8 @@ the covering run belongs to later work, the row says so.
      - ``make trim-drift``, outside CI: on 10 mismatch samples trimmed at
        tt and 27 C, the residual with the same code was at most 0.46 mV at
        -40 C and 0.75 mV at 125 C (schematic); on the extracted core of
-       commit bdb5963 at most 0.79 mV at -40 C.
+       commit bdb5963, with the benches of commit 40c0f56, at most
+       0.81 mV at -40 C.
    * - R4
      - A transmission-gate sampler sized only to settle has a 74 to 180 ns
        time constant near mid-scale at ss_cold, and SNDR falls to about
@@ -147,8 +148,8 @@ the covering run belongs to later work, the row says so.
        3 samples at ss_cold and ff_hot; ``trim`` and ``trim_curve``
        benches; ``make trim-drift``: on the extracted core of commit
        8e03a0f a trim made at 27 C left up to 1.28 mV at -40 C; with the
-       balanced latch wiring of commit bdb5963 at most 0.79 mV on 10
-       samples at tt
+       balanced latch wiring of commit bdb5963 and the benches of commit
+       40c0f56 at most 0.81 mV on 10 samples at tt
    * - F3
      - The whole converter never trimmed an offset, because every
        whole-converter row ran on nominal models.

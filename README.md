@@ -53,21 +53,21 @@ Longer runs are make targets. Each one below names its own run and commit.
 
 ### make mismatch
 
-The trim bench, with the untrimmed threshold bisected too, ran on 50 mismatch samples at each of tt, ss_cold and ff_hot on the extracted core, with the layout of commit bdb5963 and the benches of commit 421036d (one ngspice process in pipe mode a sample, one run a decision). No run stopped. One run at ss_cold stopped on 'timestep too small' and finished when the bench ran it again in a deck of its own. The trim part took 18 min wall on 8 cores and 133 CPU minutes, 47 to 69 CPU seconds a sample on average by corner with every core busy.
+The trim bench, with the untrimmed threshold bisected too, ran on 50 mismatch samples at each of tt, ss_cold and ff_hot on the extracted core, with the layout of commit bdb5963 and the benches of commit 40c0f56 (one ngspice process in pipe mode a sample, one run a decision, the latch's input tail from an idle run). No run stopped. One run at tt stopped on 'timestep too small' and finished when the bench ran it again in a deck of its own. The trim part took 17.8 min wall on 8 cores and 139 CPU minutes, 46 to 71 CPU seconds a sample on average by corner with every core busy.
 
 | Corner | Untrimmed offset, rms (mean) | Residual after trim, worst | Residual, rms | Samples above 0.5 mV |
 |---|---|---|---|---|
-| tt | 1.62 mV (+0.68 mV) | 0.518 mV | 0.230 mV | 1 |
-| ss_cold | 1.85 mV (+0.64 mV) | 0.420 mV | 0.234 mV | 0 |
+| tt | 1.62 mV (+0.70 mV) | 0.479 mV | 0.229 mV | 0 |
+| ss_cold | 1.87 mV (+0.62 mV) | 0.420 mV | 0.228 mV | 0 |
 | ff_hot | 1.69 mV (+0.75 mV) | 0.420 mV | 0.214 mV | 0 |
 
-The mean of the untrimmed offset is the drawn core's own, from the wiring of the preamp outputs (`doc/notes/trim-drift-extracted.md`). With the layout of commit 8e03a0f the untrimmed offset had been 1.91 to 2.31 mV rms and the worst residual 0.518 mV.
+The mean of the untrimmed offset is the drawn core's own, from the wiring of the preamp outputs (`doc/notes/trim-drift-extracted.md`). With the layout of commit 8e03a0f the untrimmed offset had been 1.91 to 2.31 mV rms and the worst residual 0.518 mV; with the layout of commit bdb5963 and the benches of commit 421036d, whose decisions started from the settled operating point (`doc/notes/trim-bench-first-decision.md`), the worst residual had been 0.518 mV at tt, the only sample above 0.5 mV.
 
-The trimmed converter ran on 4 mismatch samples at ss_cold in the same target, 3.8 min wall each side by side. Every sample converted a quarter LSB either side of mid-scale to 511 and 512 (0 LSB of error), with trim codes from 1 to 19 (levels -1 to +3).
+The trimmed converter ran on 4 mismatch samples at ss_cold in the same target, 4.4 to 4.8 min wall each side by side. Every sample converted a quarter LSB either side of mid-scale to 511 and 512 (0 LSB of error), with trim codes from 1 to 19 (levels -1 to +3).
 
 ### make trim-drift
 
-Ten mismatch samples of the extracted core were trimmed at tt and 27 C, and their thresholds were bisected again at -40 and 125 C with the same code, with the layout of commit bdb5963. The residual was at most 0.44 mV at 27 C, 0.79 mV at -40 C and 0.58 mV at 125 C, inside the 1 mV that the plan allows a trim made once at power-up. The thresholds now move either way from sample to sample (sample 7: -0.21 mV at 27 C, -0.54 mV cold, +0.46 mV hot), so what is left follows each sample's mismatch. The run took about 5 min wall on 8 cores, 79 to 84 s a sample.
+Ten mismatch samples of the extracted core were trimmed at tt and 27 C, and their thresholds were bisected again at -40 and 125 C with the same code, with the layout of commit bdb5963 and the benches of commit 40c0f56. The residual was at most 0.42 mV at 27 C, 0.81 mV at -40 C and 0.58 mV at 125 C, inside the 1 mV that the plan allows a trim made once at power-up. The thresholds move either way from sample to sample (sample 3: +0.42 mV at 27 C, +0.81 mV cold, -0.13 mV hot; sample 7: -0.19 mV, -0.54 mV and +0.46 mV), so what is left follows each sample's mismatch. The run took 2.7 min wall on 8 cores, 77 to 100 CPU seconds a sample. With the benches of commit 421036d the same samples had left at most 0.79 mV at -40 C.
 
 The same run with the layout of commit 8e03a0f had left up to 1.28 mV at -40 C, with every threshold moving up when cold (by 0.45 mV on average). `doc/notes/trim-drift-extracted.md` traces that to clock and logic wiring that coupled more into one latch output than the other, and describes the balanced layout.
 

@@ -61,7 +61,7 @@ You trim the comparator once after power-up, no sooner than 10 us after the refe
 2. Set trim_search high. For trim[3] down to trim[0], set the bit, convert, and clear the bit again if the first decision has changed sign.
 3. Set trim_search low and keep trim[4:0] for operation.
 
-Take each decision as the majority of 9 conversions, so that comparator noise does not move the result, and discard the conversion that starts as trim[4:0] or trim_search changes: at ss_cold the trim DAC has not quite settled by that conversion's first decision (0.054 mV from its settled threshold on the extracted core, `make trim-clocking`), and it has by the next one. Each test then sits half a step beyond a trim level, so the search ends on the nearest level, and the residual is at most half a step plus the trim DAC's error. On the extracted core a trim made at 27 C left at most 0.79 mV at -40 C and 0.58 mV at 125 C on 10 mismatch samples at tt (`make trim-drift`, layout of commit bdb5963), so you should repeat the trim when the die temperature has moved far from the temperature of the last trim.
+Take each decision as the majority of 9 conversions, so that comparator noise does not move the result, and discard the conversion that starts as trim[4:0] or trim_search changes: at ss_cold the trim DAC has not quite settled by that conversion's first decision (0.054 mV from its settled threshold on the extracted core, `make trim-clocking`), and it has by the next one. Each test then sits half a step beyond a trim level, so the search ends on the nearest level, and the residual is at most half a step plus the trim DAC's error. On the extracted core a trim made at 27 C left at most 0.81 mV at -40 C and 0.58 mV at 125 C on 10 mismatch samples at tt (`make trim-drift`, layout of commit bdb5963, benches of commit 40c0f56), so you should repeat the trim when the die temperature has moved far from the temperature of the last trim.
 
 ## Results
 
@@ -70,8 +70,8 @@ Every figure below comes from the CI run of commit fcd4acf, which ran `signoff r
 | Quantity | Limit | Worst | Corner | Source | Run |
 |---|---|---|---|---|---|
 | Residual comparator offset after trim | at most 1 mV | 0.44 mV | tt (10 samples a corner) | extracted | CI |
-| Residual offset after trim, 50 samples a corner | at most 1 mV | 0.52 mV | tt | extracted | `make mismatch`, 421036d |
-| Residual offset of a trim made at 27 C, at -40 and 125 C | 1 mV in the plan | 0.79 mV | -40 C, tt devices, 10 samples | extracted | `make trim-drift`, bdb5963 |
+| Residual offset after trim, 50 samples a corner | at most 1 mV | 0.48 mV | tt | extracted | `make mismatch`, 40c0f56 |
+| Residual offset of a trim made at 27 C, at -40 and 125 C | 1 mV in the plan | 0.81 mV | -40 C, tt devices, 10 samples | extracted | `make trim-drift`, 40c0f56 |
 | Decision time at 1 mV overdrive | at most 15 ns | 2.12 ns | ss_cold | extracted | CI |
 | Input-referred comparator noise | at most 0.4 mV rms | 0.27 mV rms | ff_hot | extracted, `.noise` estimate | CI |
 | Sampling error at mid-scale | at most 0.5 LSB | 3e-7 LSB | ss_cold | schematic | CI |
