@@ -113,15 +113,15 @@ With the layout of commit 8e03a0f two rows had missed here: at ff_hot_low and fs
 
 ### make trim-curve-samples
 
-The trim curve at every level from -15 to 15 and at every search step ran on 5 mismatch samples at each of tt, ss_cold and ff_hot on the extracted core, with the layout of commit bdb5963 and the benches of commit 421036d, which resolve each threshold of this sweep to a 64th of a step. 15 runs of 321 decisions took 16.7 min wall on 8 cores and 106 CPU minutes. No run stopped; three runs stopped on 'timestep too small' and finished when the bench ran them again (two in sample 2 at ss_cold, one in sample 2 at tt).
+The trim curve at every level from -15 to 15 and at every search step ran on 5 mismatch samples at each of tt, ss_cold and ff_hot on the extracted core, with the layout of commit bdb5963 and the benches of commit 40c0f56, which resolve each threshold of this sweep to a 64th of a step. 15 runs of 243 decisions took 15.9 min wall on 8 cores and 102 CPU minutes. No run stopped; one run stopped on 'timestep too small' at ss_cold and finished when the bench ran it again.
 
 | Corner | Step | Range | Smallest step between neighbours | Largest step error | Search half step |
 |---|---|---|---|---|---|
-| tt | 0.713 to 0.807 mV | at least 10.65 mV | 0.906 step | 0.12 step | 0.441 to 0.560 |
-| ss_cold | 0.677 to 0.778 mV | at least 10.06 mV | 0.875 step | 0.18 step | 0.456 to 0.581 |
+| tt | 0.713 to 0.807 mV | at least 10.64 mV | 0.906 step | 0.15 step | 0.448 to 0.557 |
+| ss_cold | 0.677 to 0.778 mV | at least 10.06 mV | 0.891 step | 0.21 step | 0.456 to 0.595 |
 | ff_hot | 0.771 to 0.866 mV | at least 11.52 mV | 0.875 step | 0.15 step | 0.421 to 0.529 |
 
-Every sample meets every trim row, the search half step included. The same sweep with thresholds resolved to a 16th of a step had given 0.611 on sample 2 at ss_cold (commit 3ea15a6), and with the layout of commit 8e03a0f 0.385 on 3 of the 15 samples; at that resolution one step of the bisection moves the ratio by about 0.06, and the finer sweep puts sample 2 at 0.581.
+Every sample meets every trim row, the search half step included; its widest, 0.595 at ss_cold, lies closest to a limit. With the benches of commit 421036d, whose decisions started from the settled operating point, the same samples had given a step error of at most 0.18 step and a half step of 0.421 to 0.581. The same sweep with thresholds resolved to a 16th of a step had given 0.611 on sample 2 at ss_cold (commit 3ea15a6), and with the layout of commit 8e03a0f 0.385 on 3 of the 15 samples; at that resolution one step of the bisection moves the ratio by about 0.06.
 
 ### make error-budget and make plots
 

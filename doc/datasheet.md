@@ -96,13 +96,13 @@ Every figure below comes from the CI run of commit fcd4acf, which ran `signoff r
 | Search half step | 0.4 to 0.6 of a step | 0.43 to 0.58 | ff_hot, tt | extracted | CI |
 | Preamp error one bit after a full-scale decision | at most 0.25 LSB | 0.135 LSB | ss_cold | extracted | CI |
 
-On 5 mismatch samples a corner of the extracted core the trim curve meets every trim row at every level, the search half step included (0.421 to 0.581 of the local step; `make trim-curve-samples`, commit 421036d).
+On 5 mismatch samples a corner of the extracted core the trim curve meets every trim row at every level, the search half step included (0.421 to 0.595 of the local step; `make trim-curve-samples`, commit 40c0f56).
 
 The converter's error budget at each corner is in `doc/error_budget.md`.
 
 ## Plots
 
-`scripts/plot_datasheet.py` draws these plots (`make plots`) from the runs' own output, with the circuits, layout, benches and model of commit d01d54b (the plot of the layout from its GDS by `scripts/plot_layout.py`).
+`scripts/plot_datasheet.py` draws these plots (`make plots`) from the runs' own output, with the circuits, layout, benches and model of commit 40c0f56 (the plot of the layout from its GDS by `scripts/plot_layout.py`); the files of the transfer curve, the spectrum and the layout came out byte for byte as from commit d01d54b.
 
 ![Transfer curve and DNL](plots/linearity.png)
 
@@ -114,4 +114,4 @@ The spectrum of the model's 2048 conversions of a -0.5 dBFS sine at 249.76 kHz a
 
 ![Offset before and after trim](plots/offset_trim.png)
 
-The comparator offset of the extracted core before trim and the residual after the host's trim search, over 50 mismatch samples at each of tt, ss_cold and ff_hot (`make mismatch`, commit 421036d). The 1 mV limit is drawn in red. Before trim the offset had an rms value of 1.6 to 1.9 mV a corner, and after trim the residual was at most 0.52 mV.
+The comparator offset of the extracted core before trim and the residual after the host's trim search, over 50 mismatch samples at each of tt, ss_cold and ff_hot (`make mismatch`, commit 40c0f56). The 1 mV limit is drawn in red. Before trim the offset had an rms value of 1.6 to 1.9 mV a corner, and after trim the residual was at most 0.48 mV.
