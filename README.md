@@ -18,6 +18,8 @@ The figures below come from the CI run of commit fcd4acf (`.ci/run` on a clean c
 | power | at most 200 uW | 51.2 uW | tt | schematic blocks, extracted core, gate-level logic |
 | model_agreement | at most 1 LSB | 1 LSB | every corner | model against the transistors |
 | bias_startup | at most 10 us | 2.14 us | ss_cold | schematic bias, extracted core as its load |
+| bias_startup_slow_ramp (own row) | at most 10 us | @BSR@ | ss_cold and ff_hot, 1 ms supply ramp | schematic bias, extracted core as its load |
+| trim_startup (own row) | at most 10 us | @TS@ | ss_cold and ff_hot, reference 20 us after the supply | schematic bias, extracted core |
 | dnl | at most 0.7 LSB | 0.31 LSB | tt, worst of 64 capacitor draws | model |
 | sndr | at least 57 dB | 60.41 dB | ff_hot (tt 60.85, ss_cold 60.72) | model |
 | sndr_stretch | at least 59 dB | 60.41 dB, met | ff_hot | model |
@@ -86,11 +88,11 @@ The first run found the trim bench's thresholds up to 0.083 mV off at ss_cold, f
 
 ### make crossings
 
-Each block's shortest bench ran at five crossings of the ranges on the extracted core, with the layout of commit bdb5963: ss, -40 C, 1.08 V with bcs passives (ss_cold_bcs); ff, 125 C, 1.08 V with bcs passives (ff_hot_low) and with wcs passives at 1.32 V (ff_hot_wcs); sf, -40 C, 1.08 V (sf_cold); fs, 125 C, 1.08 V (fs_hot). Every row was met. The block benches took 7.5 min wall on 8 cores and 36 CPU minutes.
+Each block's shortest bench ran at five crossings of the ranges on the extracted core, with the layout of commit bdb5963 and the benches of commit 40c0f56: ss, -40 C, 1.08 V with bcs passives (ss_cold_bcs); ff, 125 C, 1.08 V with bcs passives (ff_hot_low) and with wcs passives at 1.32 V (ff_hot_wcs); sf, -40 C, 1.08 V (sf_cold); fs, 125 C, 1.08 V (fs_hot). Every row was met. The block benches took 5.7 min wall on 8 cores (with the benches of commit 421036d, 7.5 min and 36 CPU minutes; the CPU time of this run was not summed).
 
 | Row | Limit | Worst over the crossings | Where |
 |---|---|---|---|
-| decision_time | at most 15 ns | 2.11 ns | ss_cold_bcs |
+| decision_time | at most 15 ns | 2.13 ns | ss_cold_bcs |
 | comparator_noise | at most 0.4 mV rms | 0.276 mV rms | fs_hot |
 | sample_settling | at most 0.5 LSB | 4.3e-7 LSB | ss_cold_bcs |
 | bias_startup | at most 10 us | 1.98 us | ss_cold_bcs |
@@ -99,11 +101,11 @@ Each block's shortest bench ran at five crossings of the ranges on the extracted
 | preamp_gain | 3.5 to 4.5 | 3.70 to 4.17 | |
 | preamp_bandwidth | at least 20 MHz | 21.3 MHz | ff_hot_wcs |
 | preamp_headroom | at least 0.1 V | 0.112 V | ff_hot_low |
-| trim_step | 0.65 to 0.9 mV | 0.706 to 0.872 mV | |
+| trim_step | 0.65 to 0.9 mV | 0.703 to 0.872 mV | |
 | trim_range | at least 9.75 mV | 10.55 mV | ss_cold_bcs |
 | trim_monotonic | at least 0.5 | 0.875 | ff_hot_low and fs_hot |
-| trim_step_error | at most 0.25 step | 0.100 step | ss_cold_bcs |
-| trim_half_step_low, trim_half_step_high | 0.4 to 0.6 | 0.429 to 0.563 | ff_hot_low, ss_cold_bcs |
+| trim_step_error | at most 0.25 step | 0.094 step | ff_hot_low and fs_hot |
+| trim_half_step_low, trim_half_step_high | 0.4 to 0.6 | 0.429 to 0.563 | ff_hot_low, sf_cold |
 | preamp_recovery | at most 0.25 LSB | 0.121 LSB | fs_hot |
 | preamp_recovery_decisions | 0 | 0 | every crossing |
 

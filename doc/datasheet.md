@@ -81,6 +81,9 @@ Every figure below comes from the CI run of commit fcd4acf, which ran `signoff r
 | Power at 500 kS/s, supply and reference | at most 200 uW | 51.2 uW | tt | extracted, gate-level logic | CI |
 | Model against transistor codes | at most 1 LSB | 1 LSB | every corner | model and extracted | CI |
 | Bias start-up | at most 10 us | 2.14 us | ss_cold | schematic bias, extracted load | CI |
+| Bias start-up after a 1 ms supply ramp | at most 10 us | @BSR@ | ss_cold and ff_hot | schematic bias, extracted load | CI |
+| Trim DAC settled after the reference arrives, 20 us after the supply | at most 10 us | @TS@ | ss_cold and ff_hot | schematic bias, extracted | CI |
+| First decision after a whole conversion, against the trim bench's threshold | 0.05 mV in the review | 0.005 mV (code held), 0.015 mV (code turned a conversion earlier) | ss_cold and ff_hot, 3 samples | extracted | `make trim-clocking`, 40c0f56 |
 | DNL, worst of 64 capacitor draws | at most 0.7 LSB | 0.31 LSB | tt | model | CI |
 | SNDR, -0.5 dBFS near Nyquist | at least 57 dB (stretch 59 dB) | 60.41 dB | ff_hot | model | CI |
 | Logic testbench and reset test | 0 failures, at least 200 conversions | 0 failures, 1054 conversions | | RTL and model | CI |

@@ -11,3 +11,7 @@ The latch clock comes from a kit buffer with its wire load in every comparator d
 ## Run on 50 samples a corner
 
 `make mismatch` ran the trim bench on 50 mismatch samples at each of tt, ss_cold and ff_hot on the extracted core (commit 8e03a0f). No run stopped. One deck at ss_cold stopped once and finished when it was rerun. The residual offset after trim was at most 0.52 mV (ff_hot), with 1 of the 150 samples above 0.5 mV. An earlier run of the same target on the schematic, with the first trim DAC, also finished without a stop.
+
+## Decks bisected on their own netlist
+
+The bisection of a deck on its own netlist (`own_threshold`, for the decision deck and `make trim-clocking`) had no rerun, and the first try of `make trim-clocking` with the benches of commit b935832 stopped on 'timestep too small' at node vref, at the first decision of a clocked deck of sample 2 at ss_cold. It now runs such a run again in a deck of its own with the same two tighter settings and counts it with the bench's reruns (commit 55ea32a), and a test forces a stop in a toy deck to check that path.
