@@ -109,7 +109,7 @@ Each block's shortest bench ran at five crossings of the ranges on the extracted
 | preamp_recovery | at most 0.25 LSB | 0.121 LSB | fs_hot |
 | preamp_recovery_decisions | 0 | 0 | every crossing |
 
-The whole converter then ran its trim search and its 16-point sweep at ff_hot_low (same commit), 17.6 min wall and 16.2 CPU minutes. Its worst code error was 1 LSB (limit 1.5): a quarter LSB above the 255/256 transition read 255, and the point at the centre of code 1020 read 1019. The model's codes differed from the transistors' by at most 1 LSB (limit 1), at those two points. The first try of this run stopped because the target did not build the logic that the converter bench co-simulates; `make crossings` now builds it first.
+The whole converter then ran its trim search and its 16-point sweep at ff_hot_low (same commits), 22.5 min wall (17.6 min wall and 16.2 CPU minutes with the benches of commit 421036d). Its worst code error was 1 LSB (limit 1.5): a quarter LSB above the 255/256 transition read 255, and the point at the centre of code 1020 read 1019, as before. The model's codes differed from the transistors' by at most 1 LSB (limit 1), at those two points. The first try of this run stopped because the target did not build the logic that the converter bench co-simulates; `make crossings` now builds it first.
 
 With the layout of commit 8e03a0f two rows had missed here: at ff_hot_low and fs_hot a second decision after a full-scale first decision differed from that of a core that held the residue all along (`preamp_recovery_decisions` 1), and at ss_cold_bcs the search's half step was 0.241 and 0.774 of the local step. Both came from the latch wiring that `doc/notes/trim-drift-extracted.md` describes, whose clock coupling differed between the latch outputs: with that wiring balanced both rows are met. The trim step above 0.9 mV at ff, 1.08 V and 125 C, seen on the first cut, became the row `trim_step_low_supply`.
 
