@@ -4,12 +4,12 @@ alta-sar is a 10-bit, 500 kS/s differential SAR ADC with comparator offset trim,
 
 ## Results
 
-The figures below come from the CI run of commit fcd4acf (`.ci/run` on a clean clone, 8 cores), whose `signoff run signoff/sar_adc.toml` judged every row. The comparator core (preamp, trim DAC and latch) is drawn, with the balanced latch wiring of commit bdb5963, and every row that simulates it uses its extracted netlist (capacitance only); the other analog blocks are schematics with estimated wire loads. Model rows come from the real-number model with its parameters from block runs at the same corner.
+The figures below come from the CI run of commit 8fbd724 (`.ci/run` on a clean clone, 8 cores), whose `signoff run signoff/sar_adc.toml` judged every row; the CI run of commit b44a21a, whose code is the same, gave the same figures. The comparator core (preamp, trim DAC and latch) is drawn, with the balanced latch wiring of commit bdb5963, and every row that simulates it uses its extracted netlist (capacitance only); the other analog blocks are schematics with estimated wire loads. Model rows come from the real-number model with its parameters from block runs at the same corner.
 
 | Row | Limit | Worst figure | Where | Netlist or model |
 |---|---|---|---|---|
-| offset_trimmed | at most 1 mV | 0.439 mV | tt, 10 mismatch samples a corner (ss_cold 0.420, ff_hot 0.225) | extracted core |
-| offset_trimmed_stretch | at most 0.5 mV | 0.439 mV, met | tt | extracted core |
+| offset_trimmed | at most 1 mV | 0.420 mV | tt and ss_cold, 10 mismatch samples a corner (ff_hot 0.225) | extracted core |
+| offset_trimmed_stretch | at most 0.5 mV | 0.420 mV, met | tt and ss_cold | extracted core |
 | decision_time | at most 15 ns | 2.12 ns | ss_cold | extracted core |
 | comparator_noise | at most 0.4 mV rms | 0.265 mV rms | ff_hot (tt 0.224, ss_cold 0.202) | extracted core, `.noise` estimate |
 | sample_settling | at most 0.5 LSB | 3.0e-7 LSB | ss_cold | schematic |
@@ -18,8 +18,8 @@ The figures below come from the CI run of commit fcd4acf (`.ci/run` on a clean c
 | power | at most 200 uW | 51.2 uW | tt | schematic blocks, extracted core, gate-level logic |
 | model_agreement | at most 1 LSB | 1 LSB | every corner | model against the transistors |
 | bias_startup | at most 10 us | 2.14 us | ss_cold | schematic bias, extracted core as its load |
-| bias_startup_slow_ramp (own row) | at most 10 us | @BSR@ | ss_cold and ff_hot, 1 ms supply ramp | schematic bias, extracted core as its load |
-| trim_startup (own row) | at most 10 us | @TS@ | ss_cold and ff_hot, reference 20 us after the supply | schematic bias, extracted core |
+| bias_startup_slow_ramp (own row) | at most 10 us | 0 us: within 5 % before the ramp ended | ss_cold and ff_hot, 1 ms supply ramp | schematic bias, extracted core as its load |
+| trim_startup (own row) | at most 10 us | 2.55 us (ff_hot 2.44 us) | ss_cold and ff_hot, reference 20 us after the supply | schematic bias, extracted core |
 | dnl | at most 0.7 LSB | 0.31 LSB | tt, worst of 64 capacitor draws | model |
 | sndr | at least 57 dB | 60.41 dB | ff_hot (tt 60.85, ss_cold 60.72) | model |
 | sndr_stretch | at least 59 dB | 60.41 dB, met | ff_hot | model |
@@ -39,11 +39,11 @@ The figures below come from the CI run of commit fcd4acf (`.ci/run` on a clean c
 | trim_range (own row) | at least 9.75 mV | 10.55 mV | ss_cold | extracted core |
 | trim_monotonic (own row) | at least 0.5 step | 0.875 step | ff_hot | extracted core |
 | trim_step_error (own row) | at most 0.25 step | 0.097 step | tt | extracted core |
-| trim_half_step_low, trim_half_step_high (own rows) | 0.4 to 0.6 | 0.429 to 0.576 | ff_hot, tt | extracted core |
+| trim_half_step_low, trim_half_step_high (own rows) | 0.4 to 0.6 | 0.429 to 0.563 | ff_hot, ss_cold | extracted core |
 | preamp_recovery (own row) | at most 0.25 LSB | 0.135 LSB | ss_cold | extracted core |
 | preamp_recovery_decisions (own row) | 0 | 0 | ss_cold and ff_hot | extracted core |
 
-signoff labels every row 'met on the schematic', because some blocks in each run are schematics; its notes list them (bias, sampler, cdac and the standard cells), and the comparator core in these runs is its extracted netlist. The run also caught all three planted faults of `signoff/sar_adc.toml`: a top switch drawn 0.5 um long in place of 0.13 um fails `top_plate_hold` (0.69 LSB), a negative DAC code one unit low fails the logic bench (530 failures), and a capacitor unit of bit 8 wired to bit 7's plate fails `dnl` (1 LSB in all 64 draws). `signoff/comparator.toml` passed DRC, LVS and its row, and caught its planted layout fault (a cross-quad unit drawn on the wrong input, five units on one side and three on the other) by LVS.
+signoff labels every row 'met on the schematic', because some blocks in each run are schematics; its notes list them (bias, sampler, cdac and the standard cells), and the comparator core in these runs is its extracted netlist. The run also caught all three planted faults of `signoff/sar_adc.toml`: a top switch drawn 0.5 um long in place of 0.13 um fails `top_plate_hold` (0.69 LSB), a negative DAC code one unit low fails the logic bench (530 failures), and a capacitor unit of bit 8 wired to bit 7's plate fails `dnl` (0.91 to 1 LSB, all 64 draws above the limit). `signoff/comparator.toml` passed DRC, LVS and its row, and caught its planted layout fault (a cross-quad unit drawn on the wrong input, five units on one side and three on the other) by LVS.
 
 The power bench measured 44.4 uW from vdd and 6.76 uW from vref at tt; the vcm source exchanged 0.06 uW more, which the row does not count.
 
@@ -127,7 +127,7 @@ Every sample meets every trim row, the search half step included; its widest, 0.
 
 ### make error-budget and make plots
 
-`make error-budget` measures each error term of the SNDR with the model, and `doc/error_budget.md` holds its results. `make plots` draws the datasheet's plots from a DNL run on 64 draws, an SNDR run at tt and the runs of `make mismatch`.
+`make error-budget` measures each error term of the SNDR with the model, and `doc/error_budget.md` holds its results, from the run of commit d01d54b; it was not run again after the comparator benches began to take the latch's idle tail into account (commit 40c0f56), which moves the residual offsets that the model takes by at most 0.08 mV. `make plots` draws the datasheet's plots from a DNL run on 64 draws, an SNDR run at tt and the runs of `make mismatch`.
 
 
 ## Getting started
@@ -193,30 +193,33 @@ The comparator's command benches keep one ngspice process in pipe mode a tempera
 
 ## Run times
 
-The whole CI run of commit fcd4acf (`.ci/run` on a clean clone, with `signoff run -j 8` on 8 cores) took 26.1 min wall and 127.8 CPU minutes (7595.9 s user and 74.3 s system, from `/usr/bin/time` around `.ci/run`), within the 150 CPU minutes that a machine with 2 cores can finish inside CI's 120 minutes, and within 30 minutes wall. The CI run of commit 58a6147, whose code differs only in names, passed with the same figures in 24.7 min wall and 122.3 CPU minutes, and that of commit 064946c, before the bisections stopped asking their brackets first, in 25.1 min wall and 126.7 CPU minutes; the spread between runs comes from how the benches share the cores. The last CI run, of commit 4b5a35e (a comment in the latch schematic and a note added, no change that a simulation sees), passed with the same figures in 28.2 min wall and 139.4 CPU minutes (8285.7 s user, 79.4 s system): every bench took about a tenth longer than in the run of fcd4acf, the converter 20.0 to 21.8 min a corner and the trim curve's CI part 9.5 CPU minutes. Both stay within the 150 CPU minutes and the 30 minutes wall, the latter by less than 2 minutes. Each bench runs one ngspice process at a time, and signoff runs one bench a core, so no more ngspice runs than cores are ever active.
+The CI run of commit b44a21a (`.ci/run` on a clean clone, with `signoff run -j 8` on 8 cores) passed in 35.9 min wall and 175.6 CPU minutes (10434.6 s user and 100.1 s system, from `/usr/bin/time` around `.ci/run`). That is above the 150 CPU minutes that a machine with 2 cores can finish inside CI's 120 minutes, and above the 30 minutes wall, and it is written down here as a miss of this run. The CI run of commit 8fbd724, whose code is the same, passed with the same figures in 35.1 min wall and 172.9 CPU minutes (10278.0 s user, 96.9 s system), also above both; its whole-converter decks took 1437, 1501 and 1512 s of analysis a corner, 25.8 to 27.5 min wall, and the trim curve's CI part 10.9 CPU minutes.
 
-The table gives each bench's CPU time in that run: for the benches that run decks in batch, ngspice's analysis time summed from its own report of each deck, which leaves out the reading of each deck; for the comparator benches, which keep one ngspice process in pipe mode a temperature, and the model benches, the CPU seconds that the bench itself prints (its own and its simulators', reading included).
+The machine ran slower in these runs than in the earlier ones: decks whose code did not change took far longer than in the CI run of commit 4b5a35e, which had passed in 28.2 min wall and 139.4 CPU minutes (8285.7 s user, 79.4 s system). The whole-converter decks took 41 to 45 % more analysis time (1504, 1593 and 1488 s a corner against 1070, 1096 and 1025 s), the gate-level power deck 43 % more (728 s against 510 s), the sampler deck 29 to 70 % more, the flow 14 % more and the logic bench 67 % more. What this stop added to CI costs about 2 CPU minutes at the earlier speed: the start-up deck with the slow ramp, two runs of about 25 to 35 s (`signoff sim` alone), and one idle run a temperature in each comparator bench, which put four trim samples at tt 2 % above the old bench's, run side by side (`doc/notes/trim-bench-first-decision.md`). Earlier CI runs of this code line took 122.3 to 139.4 CPU minutes and 24.7 to 28.2 min wall (commits 58a6147, 064946c, fcd4acf and 4b5a35e), and the stop before this one landed with CI passing in 26.2 min. Each bench runs one ngspice process at a time, and signoff runs one bench a core, so no more ngspice runs than cores are ever active.
+
+The table gives each bench's CPU time in the run of b44a21a, and in brackets in the run of 4b5a35e: for the benches that run decks in batch, ngspice's analysis time summed from its own report of each deck, which leaves out the reading of each deck; for the comparator benches, which keep one ngspice process in pipe mode a temperature, and the model benches, the CPU seconds that the bench itself prints (its own and its simulators', reading included).
 
 | Bench | Corner | Runs | CPU | Wall for one run |
 |---|---|---|---|---|
-| converter (trim search, sweep and the model's block runs) | tt, ss_cold, ff_hot | 1 each | 1070, 1096, 1025 s of deck analysis | 19.3, 20.2, 18.6 min |
-| converter_trimmed | ss_cold | 2 samples | 423 s of deck analysis | 3.5, 3.8 min |
-| power | tt | 1 | 510 s of deck analysis | about 8.6 min |
-| trim | tt, ss_cold, ff_hot | 10 samples each | 338, 465, 304 s | 34, 46, 30 s |
-| trim_curve | tt, ss_cold, ff_hot | 1 each | 124, 240, 120 s | 124, 240, 121 s |
-| trim_ends | ff_hot at 1.08 V | 1 | 30 s | |
-| recovery | ss_cold, ff_hot | 1 each | 64, 23 s of analysis in the final deck | |
-| decision | ss_cold | 1 | 39 s of analysis in the final deck | |
-| sampler | ss_cold, ff_hot | 1 each | 16, 13 s | |
-| sndr | tt, ss_cold, ff_hot | 1 each | 130, 159, 134 s | 152, 197, 156 s |
-| dnl | tt | 64 samples | 268 s in all | |
-| logic | | 1 | 6 s | |
-| flow | | 1 | 105 s | 88 s |
+| converter (trim search, sweep and the model's block runs) | tt, ss_cold, ff_hot | 1 each | 1504, 1593, 1488 s of deck analysis (1070, 1096, 1025 s) | 26.5, 28.7, 26.7 min |
+| converter_trimmed | ss_cold | 2 samples | 698 s of deck analysis (423 s) | 6.1, 5.9 min |
+| power | tt | 1 | 728 s of deck analysis (510 s) | |
+| trim | tt, ss_cold, ff_hot | 10 samples each | 391, 640, 383 s (338, 465, 304 s) | 39, 64, 38 s |
+| trim_curve | tt, ss_cold, ff_hot | 1 each | 174, 249, 190 s (124, 240, 120 s) | 174, 250, 193 s |
+| trim_ends | ff_hot at 1.08 V | 1 | 40 s (30 s) | |
+| recovery | ss_cold, ff_hot | 1 each | 82, 38 s of analysis in the final deck (64, 23 s) | |
+| decision | ss_cold | 1 | 50 s of analysis in the final deck (39 s) | |
+| sampler | ss_cold, ff_hot | 1 each | 21, 22 s (16, 13 s) | |
+| sndr | tt, ss_cold, ff_hot | 1 each | 173, 234, 183 s (130, 159, 134 s) | |
+| dnl | tt | 64 samples | 326 s in all (268 s) | |
+| logic | | 1 | 10 s (6 s) | |
+| flow | | 1 | 120 s (105 s) | 100 s |
+| startup_ramp | ss_cold, ff_hot | 1 each | not summed; 23 and 36 s wall for `signoff sim` alone at ss_cold and tt | |
 | preamp, noise, startup, top_hold | every corner | 1 each | under 1 s each | |
 
-The trim curve's CI part took 8.6 CPU minutes with trim_ends, within the 10 minutes aimed at for it (`doc/notes/trim-curve-run-time.md`). The faults took 161 s in all, and the pytest suite 20 s.
+The trim curve's CI part took 10.9 CPU minutes with trim_ends in the run of b44a21a, above the 10 minutes aimed at for it (`doc/notes/trim-curve-run-time.md`), against 9.5 in the run of 4b5a35e and 8.6 in that of fcd4acf. The faults took 192 s in all (161 s).
 
-The plan's CPU-time targets are missed for the whole converter (10 min on one core a corner, 19 to 20 min of wall time here, of which 17 to 18 min are deck analysis) and for the gate-level power deck (5 min, about 8.6 min here), and met for the trim bench (1 min a sample, 30 to 46 s here).
+The plan's CPU-time targets are missed for the whole converter (10 min on one core a corner; 25 to 27 min of deck analysis in the run of b44a21a, 17 to 18 min in that of 4b5a35e) and for the gate-level power deck (5 min; 12 min of deck analysis here, 8.5 min before), and met for the trim bench (1 min a sample, 38 to 64 s here).
 
 ## Documents
 

@@ -65,11 +65,11 @@ Take each decision as the majority of 9 conversions, so that comparator noise do
 
 ## Results
 
-Every figure below comes from the CI run of commit fcd4acf, which ran `signoff run signoff/sar_adc.toml` at tt, ss_cold and ff_hot, unless a row names another run. "Extracted" means that the comparator core is its extracted layout (capacitance only) while the other analog blocks are schematics with estimated wire loads. "Model" means the real-number model with its parameters from block runs at the same corner.
+Every figure below comes from the CI run of commit 8fbd724, which ran `signoff run signoff/sar_adc.toml` at tt, ss_cold and ff_hot, unless a row names another run. "Extracted" means that the comparator core is its extracted layout (capacitance only) while the other analog blocks are schematics with estimated wire loads. "Model" means the real-number model with its parameters from block runs at the same corner.
 
 | Quantity | Limit | Worst | Corner | Source | Run |
 |---|---|---|---|---|---|
-| Residual comparator offset after trim | at most 1 mV | 0.44 mV | tt (10 samples a corner) | extracted | CI |
+| Residual comparator offset after trim | at most 1 mV | 0.42 mV | tt and ss_cold (10 samples a corner) | extracted | CI |
 | Residual offset after trim, 50 samples a corner | at most 1 mV | 0.48 mV | tt | extracted | `make mismatch`, 40c0f56 |
 | Residual offset of a trim made at 27 C, at -40 and 125 C | 1 mV in the plan | 0.81 mV | -40 C, tt devices, 10 samples | extracted | `make trim-drift`, 40c0f56 |
 | Decision time at 1 mV overdrive | at most 15 ns | 2.12 ns | ss_cold | extracted | CI |
@@ -81,8 +81,8 @@ Every figure below comes from the CI run of commit fcd4acf, which ran `signoff r
 | Power at 500 kS/s, supply and reference | at most 200 uW | 51.2 uW | tt | extracted, gate-level logic | CI |
 | Model against transistor codes | at most 1 LSB | 1 LSB | every corner | model and extracted | CI |
 | Bias start-up | at most 10 us | 2.14 us | ss_cold | schematic bias, extracted load | CI |
-| Bias start-up after a 1 ms supply ramp | at most 10 us | @BSR@ | ss_cold and ff_hot | schematic bias, extracted load | CI |
-| Trim DAC settled after the reference arrives, 20 us after the supply | at most 10 us | @TS@ | ss_cold and ff_hot | schematic bias, extracted | CI |
+| Bias start-up after a 1 ms supply ramp | at most 10 us | 0 us, settled during the ramp | ss_cold and ff_hot | schematic bias, extracted load | CI |
+| Trim DAC settled after the reference arrives, 20 us after the supply | at most 10 us | 2.55 us | ss_cold and ff_hot | schematic bias, extracted | CI |
 | First decision after a whole conversion, against the trim bench's threshold | 0.05 mV in the review | 0.005 mV (code held), 0.015 mV (code turned a conversion earlier) | ss_cold and ff_hot, 3 samples | extracted | `make trim-clocking`, 40c0f56 |
 | DNL, worst of 64 capacitor draws | at most 0.7 LSB | 0.31 LSB | tt | model | CI |
 | SNDR, -0.5 dBFS near Nyquist | at least 57 dB (stretch 59 dB) | 60.41 dB | ff_hot | model | CI |
@@ -96,7 +96,7 @@ Every figure below comes from the CI run of commit fcd4acf, which ran `signoff r
 | Trim step | 0.65 to 0.9 mV | 0.70 to 0.80 mV (0.87 mV at ff, 1.08 V) | every corner | extracted | CI |
 | Trim range from level 0 | at least 9.75 mV | 10.55 mV | ss_cold | extracted | CI |
 | Trim step error | at most 0.25 step | 0.10 step | tt | extracted | CI |
-| Search half step | 0.4 to 0.6 of a step | 0.43 to 0.58 | ff_hot, tt | extracted | CI |
+| Search half step | 0.4 to 0.6 of a step | 0.43 to 0.56 | ff_hot, ss_cold | extracted | CI |
 | Preamp error one bit after a full-scale decision | at most 0.25 LSB | 0.135 LSB | ss_cold | extracted | CI |
 
 On 5 mismatch samples a corner of the extracted core the trim curve meets every trim row at every level, the search half step included (0.421 to 0.595 of the local step; `make trim-curve-samples`, commit 40c0f56).
