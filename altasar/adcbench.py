@@ -14,6 +14,8 @@ RESET_RELEASE_NS = 80.0
 # spans the first rising edge. Two more edges release the logic, and the
 # first conversion starts on the third edge and takes 16 cycles.
 START_NS = FIRST_EDGE_NS + 2 * PERIOD_NS
+# The latch's first rising clock edge comes in this cycle of a conversion.
+FIRST_BIT_CYCLE = 6
 CONVERSION_NS = 16 * PERIOD_NS
 FIRST_VALID_NS = START_NS + CONVERSION_NS
 # Largest time step of each kind of deck. The gate-level decks stopped on
@@ -72,13 +74,40 @@ def trim_levels(code, search, vdd):
 
 def first_decision_ns():
     """Just before the falling edge that registers the first decision."""
-    return START_NS + 6 * PERIOD_NS + PERIOD_NS / 2 - 2.0
+    return START_NS + FIRST_BIT_CYCLE * PERIOD_NS + PERIOD_NS / 2 - 2.0
 
 
-def deck(title, includes, differences, trim_code, trim_search, stop_ns, logic="rtl", extra=""):
-    """A deck of the whole converter with its logic, inputs and trim."""
+def decision_ns(conversion, order):
+    """Just before the clock edge on which the latch takes a decision (0 for bit 9) of a conversion."""
+    if not 0 <= order < codes.BITS:
+        raise ValueError(f"decision {order} is outside 0 to {codes.BITS - 1}")
+    return START_NS + conversion * CONVERSION_NS + (FIRST_BIT_CYCLE + order) * PERIOD_NS - 0.5
+
+
+def residue_measures(conversions, decisions=codes.BITS):
+    """Measures of both top plates before each decision; the comparator sees top_n less top_p."""
+    return "\n".join(f".meas tran {plate}{conversion}_{order} find v(xadc.{plate}) at={decision_ns(conversion, order):g}n"
+                     for conversion in range(conversions) for order in range(decisions) for plate in ("top_n", "top_p"))
+
+
+def read_residues(values, conversions, decisions=codes.BITS):
+    """Residues in volts, top_n less top_p, of each conversion's decisions, from residue_measures."""
+    found = []
+    for conversion in range(conversions):
+        try:
+            found.append([values[f"top_n{conversion}_{order}"] - values[f"top_p{conversion}_{order}"]
+                          for order in range(decisions)])
+        except KeyError as error:
+            raise RuntimeError(f"the residues of conversion {conversion} were not measured: {error}") from None
+    return found
+
+
+def deck(title, includes, differences, trim_code, trim_search, stop_ns, logic="rtl", extra="", reltol=None):
+    """A deck of the whole converter with its logic, inputs and trim, at the configuration's reltol unless given."""
     if logic not in ("rtl", "gates"):
         raise ValueError(f"logic must be rtl or gates, not {logic!r}")
+    if reltol is not None and not 1e-6 <= reltol <= 1e-2:
+        raise ValueError(f"reltol {reltol!r} is outside 1e-6 to 1e-2")
     levels = corner()
     vdd = levels["vdd"]
     positive, negative = input_pwl(differences)
@@ -93,6 +122,7 @@ def deck(title, includes, differences, trim_code, trim_search, stop_ns, logic="r
         "* failed'. 1 pA on a 3.7 pF top plate for a 2 us conversion is 0.5 uV,",
         "* below a thousandth of an LSB.",
         ".option rshunt=1e12",
+        *([f".option reltol={reltol:g}"] if reltol is not None else []),
         "",
         "* Reset holds the top switches open, so the top plates float in the",
         "* operating point, where only leakage sets them, and the gate-level",

@@ -79,10 +79,13 @@ xlb2 qb2 ob2 vdd 0 sg13g2_inv_1
 .meas tran recovery_error_lsb param='max(abs(out_a1-out_b1),abs(out_a2-out_b2))/gain/1.953125m'
 
 * second decisions of a and b must agree
+* Copies b must decide low and high, one each, or the comparison tests
+* nothing; each that does not counts two.
 .meas tran dec_a1 find v(oa1) at=280n
 .meas tran dec_a2 find v(oa2) at=280n
 .meas tran dec_b1 find v(ob1) at=280n
 .meas tran dec_b2 find v(ob2) at=280n
-.meas tran decisions_wrong param='(abs(dec_a1-dec_b1) > vdd/2)+(abs(dec_a2-dec_b2) > vdd/2)'
+.meas tran holding_wrong param='(dec_b1 > vdd/2)+(dec_b2 < vdd/2)'
+.meas tran decisions_wrong param='(abs(dec_a1-dec_b1) > vdd/2)+(abs(dec_a2-dec_b2) > vdd/2)+2*holding_wrong'
 
 .end

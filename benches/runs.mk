@@ -4,7 +4,7 @@
 
 RUNS := build/runs
 
-.PHONY: mismatch trim-curve-samples trim-drift trim-clocking crossings error-budget plots
+.PHONY: mismatch trim-curve-samples trim-drift trim-clocking crossings error-budget plots converter-tolerance
 
 # Trim search with the untrimmed threshold on 50 mismatch samples a corner, and
 # the trimmed converter on 4 samples at ss_cold (CI runs it on two)
@@ -47,3 +47,11 @@ plots: layout
 	$(PYTHON) scripts/plot_datasheet.py --dnl $(RUNS)/plots_dnl --sndr $(RUNS)/plots_sndr/spec/sndr/tt \
 		--trim $(RUNS)/mismatch_trim
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/comparator.gds doc/plots/comparator_layout.png
+
+# The converter's decks at their own reltol and at the configuration's, every
+# corner, the trimmed converter on 2 mismatch samples at ss_cold, and the
+# power deck at tt
+converter-tolerance: all layout
+	signoff sim $(CONFIG) converter_tolerance --corner tt,ss_cold,ff_hot --out $(RUNS)/converter_tolerance
+	signoff sim $(CONFIG) converter_trimmed_tolerance --corner ss_cold --samples 2 --out $(RUNS)/converter_trimmed_tolerance
+	signoff sim $(CONFIG) power_tolerance --corner tt --out $(RUNS)/power_tolerance

@@ -5,7 +5,10 @@ Findings R1 to R6 come from the design review of the plan, which worked
 concrete cases through the specification and the plan before design
 began. A second reading of the plan added cases S1 to S4. Findings F1 to
 F5 and H1 come from the review of the first cut, which read its
-circuits, benches, measurement code and notes. Cases X1 and X2 came
+circuits, benches, measurement code and notes. Findings D1 to D6 come
+from the review of the drawn core, which also ran CI on a clean clone
+and trim runs on seeds and corners that CI does not use, and D7 to D11
+from the review of the plan's self-trim mode. Cases X1 and X2 came
 from later runs of the design. Each row gives the
 failing case, its severity, the fix and the run that covers it. Where
 the covering run belongs to later work, the row says so.
@@ -213,3 +216,99 @@ the covering run belongs to later work, the row says so.
        the bottom switches track and the top switch is open.
      - Row ``dc_sweep_trimmed`` (two conversions in one deck on each
        sample); the SAR logic testbench checks the reset state
+   * - D1
+     - Trimmed at ss, 1.08 V and -40 C, one sample of six read 1.44 mV at
+       125 C with the same code; the trim step rises 9 % from -40 to
+       125 C, and the datasheet gave no rule for trimming again.
+     - high
+     - Not built yet: drift runs trimmed at both ends at ss, tt and ff, a
+       re-trim step derived from them, held as a row, and the self-trim
+       mode, so that a trim needs no external short.
+     - Open, listed in ``signoff/pending``
+   * - D2
+     - The converter bench ran past its 30-minute time-out at every
+       corner in a clean-clone CI run, and the whole run took 166 CPU
+       minutes.
+     - high
+     - The converter's decks run at reltol 1e-3, shown against 1e-4 on
+       every deck, the sweep runs in decks side by side with the model's
+       block runs beside them, the decision deck has a maximum step, and
+       the power deck runs at reltol 1e-3
+       (``doc/notes/converter-time-out.md``).
+     - ``make converter-tolerance``: the same codes and trim decisions,
+       and at most 0.0104 LSB between the comparator inputs at any
+       decision, every corner and two mismatch samples; run times of the
+       CI run in ``README.md``
+   * - D3
+     - ``dc_sweep_typical`` (1 LSB) and ``dc_sweep`` (1.5 LSB) read the
+       same integer code error, which at a code centre stands for any
+       error from 0.5 to 1.5 LSB.
+     - medium
+     - The converter bench reads both top plates before every decision
+       and prints each point's array error and the largest distance from
+       the ideal of a transition that its decisions tested within 2 LSB,
+       over every comparator threshold that all the sweep's decisions
+       allow.
+     - Own rows ``dc_sweep_analog_typical`` (1 LSB at tt) and
+       ``dc_sweep_analog`` (1.5 LSB, every corner); ``tests/test_codes.py``
+   * - D4
+     - The recovery deck never checks that its two holding copies decide
+       opposite ways, so its decision row could read 0 and test nothing.
+     - medium
+     - The decision figure adds two for each holding copy that is not on
+       its side of the threshold, so it fails unless they decide opposite
+       ways.
+     - Row ``preamp_recovery_decisions`` at ss_cold and ff_hot
+   * - D5
+     - ``top_hold`` reads the larger single-plate drift with no load from
+       the comparator's input devices, while the comparator reads the
+       difference of both plates.
+     - low
+     - Not built yet.
+     - Open
+   * - D6
+     - The datasheet called the input pair and trim replica one cross-quad
+       array; the linearity plot has no INL; ``make crossings`` never runs
+       the trim bench.
+     - low
+     - Not built yet.
+     - Open
+   * - D7
+     - The self-trim plan read a trim_start after reset as ignored, and
+       both restarted and ignored a trim_start during a trim.
+     - high
+     - In the plan: a busy state from an accepted trim_start to
+       trim_done, trim_start accepted whenever no trim runs, trim_start and
+       trim_load ignored while busy, reset ends a trim. Not built yet.
+     - Open, with the self-trim mode
+   * - D8
+     - A re-trim step derived from the drift runs' largest samples misses
+       the step's own drift at high trim levels, and leaves about 1.13 mV.
+     - medium
+     - In the plan: the re-trim step counts 15 times the step's drift per
+       level. Not built yet.
+     - Open, with D1
+   * - D9
+     - A code loaded within a conversion split its decisions between two
+       thresholds and returned a code four off, flagged valid.
+     - medium
+     - In the plan: the trim register takes a loaded code at the start of
+       the next conversion, which is not flagged valid. Not built yet.
+     - Open, with the self-trim mode
+   * - D10
+     - The self-trim's first counted vote came too soon after a code
+       change, its length shifted the conversion frame, the top switch had
+       no sampling phase of its own, and its zero leaves out the arrays'
+       mid-code mismatch step.
+     - medium
+     - In the plan: three short conversions discarded after each change,
+       the trim padded to 23 frames, a top-switch phase of its own. Not
+       built yet.
+     - Open, with the self-trim mode
+   * - D11
+     - At every falling latch clock the preamp outputs jump to 1.53 V at
+       ss_cold and 1.61 V at ff_hot for a few nanoseconds, and no stress
+       row covers the preamp pair or the latch inputs.
+     - low
+     - Not built yet.
+     - Open

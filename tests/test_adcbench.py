@@ -145,3 +145,42 @@ def test_operating_point_fallback_fails():
         adcbench.check_operating_point(fallback)
     with pytest.raises(RuntimeError, match="no initial"):
         adcbench.check_operating_point("Note: Starting dynamic gmin stepping\n")
+
+
+# Residues
+
+def test_decisions_read_before_each_latch_edge():
+    # the latch clock rises with the clock in cycles 6 to 15 of each conversion
+    edge = adcbench.FIRST_EDGE_NS + 8 * adcbench.PERIOD_NS
+    assert edge - 1 < adcbench.decision_ns(0, 0) < edge
+    assert adcbench.decision_ns(1, 9) - adcbench.decision_ns(0, 0) == pytest.approx(
+        adcbench.CONVERSION_NS + 9 * adcbench.PERIOD_NS)
+    assert adcbench.decision_ns(0, 0) < adcbench.first_decision_ns()
+    with pytest.raises(ValueError):
+        adcbench.decision_ns(0, 10)
+
+
+def test_residues_read_back_in_order():
+    lines = adcbench.residue_measures(2).splitlines()
+    assert len(lines) == 40
+    assert lines[0].startswith(".meas tran top_n0_0 find v(xadc.top_n) at=")
+    assert lines[1].startswith(".meas tran top_p0_0 find v(xadc.top_p) at=")
+    values = {}
+    for conversion in range(2):
+        for order in range(10):
+            values[f"top_n{conversion}_{order}"] = 0.6 + conversion + order / 10
+            values[f"top_p{conversion}_{order}"] = 0.6
+    found = adcbench.read_residues(values, 2)
+    assert found[1][3] == pytest.approx(1.3) and len(found[0]) == 10
+    values["top_p0_2"] = 0.7
+    assert adcbench.read_residues(values, 1)[0][2] == pytest.approx(0.1)
+    del values["top_p1_9"]
+    with pytest.raises(RuntimeError, match="conversion 1"):
+        adcbench.read_residues(values, 2)
+
+
+def test_deck_reltol_only_where_given(corner):
+    assert ".option reltol" not in adcbench.deck("t", "", [0.1], 0, False, 1000.0)
+    assert ".option reltol=0.001" in adcbench.deck("t", "", [0.1], 0, False, 1000.0, reltol=1e-3).splitlines()
+    with pytest.raises(ValueError):
+        adcbench.deck("t", "", [0.1], 0, False, 1000.0, reltol=0.5)

@@ -4,7 +4,7 @@
 
 The first whole-converter deck took 290 s for two conversions at tt, about 64 s for each microsecond simulated, so the trim search and the 16-point sweep would have taken about 50 minutes a corner. ngspice cuts trtol to 1 whenever XSPICE devices (the d_cosim logic and its bridges) are present, the corner header sets reltol to 1e-4, and the 2,048 unit capacitors each add an internal node through the kit's series resistor. KLU, which would help most, failed to find the initial operating point of the arrays, and with rshunt it stopped on a time step too small when the sampling switches closed.
 
-The first speed-up set xtrtol=7 and reltol=1e-3. It was dropped, because at ff_hot a code-centre input then read 72 instead of 71, and because the relaxed decks often stopped on 'timestep too small'. The decks keep the corner's reltol, and each trim test stops once the first decision is registered.
+The first speed-up set xtrtol=7 and reltol=1e-3. It was dropped, because at ff_hot a code-centre input then read 72 instead of 71, and because the relaxed decks often stopped on 'timestep too small'. The decks keep the corner's reltol, and each trim test stops once the first decision is registered. The decks later took reltol 1e-3 alone, with trtol kept at 1, once it was shown against 1e-4 (`converter-time-out.md`).
 
 A profile of a trim deck with `.option acct` later showed that device evaluation took most of the time, that the default 1 ns maximum step set about 38 % of the time points, and that every clock edge added about 75 more, mostly from the kit buffer that drove the clock into the bridge. The decks were then cut as follows:
 
