@@ -14,7 +14,9 @@ An earlier try with xtrtol=7 and reltol 1e-3 (`converter-run-time.md`) had moved
 
 The sweep runs in decks side by side, one for every two cores found and at most four, and the model's block runs go beside them. Each deck starts from reset.
 
-The decision deck had no maximum step, so ngspice took its 20 ps print step as one. With 250 ps it measured 2.109 ns against 2.123 ns at ss_cold in 10 s of analysis against 78 s. The deck runs in the `decision` bench and in the model's block runs of the `converter`, `sndr` and `error_budget` benches.
+The decision deck had no maximum step, so ngspice took its 20 ps print step as one. With 250 ps it measured 2.109 ns against 2.123 ns at ss_cold in 10 s of analysis against 78 s. The deck runs in the `decision` bench and in the model's block runs of the `converter`, `sndr` and `error_budget` benches. The noise deck's transient, which finds the latch's integration window, had the same default. With 250 ps a trim sample's noise run at ss_cold gave a window of 0.4412 ns against 0.4416 ns and the same input-referred noise (0.2031 mV) in 22 s against 38 s; every trim sample, the `noise` bench and the model's block runs take it.
+
+Saving only the measured nodes in a trim deck changed nothing: two runs each, with and without, lay within the runs' own spread of 6 %.
 
 The gate-level power deck runs at reltol 1e-3 with the configuration's trtol=1. It measured 51.190 uW against 51.184 uW at 1e-4 with trtol=7, as the bench ran before, in 584 s of analysis against 722 s. At reltol 1e-3 with trtol=7 it stopped on the time step at vref.
 
