@@ -20,10 +20,15 @@ MAX_DECKS = 4
 
 
 def deck_count(points, cores):
-    """Sweep decks side by side: one for every two cores found, at most MAX_DECKS and one a point."""
+    """Sweep decks side by side: one for every four cores found, at most MAX_DECKS and one a point.
+
+    signoff runs a bench a core, and the three corners' converter benches
+    run at once, so each takes a quarter of the cores. With one deck for two
+    cores the CI run held about 20 runs on 8 cores, and each run's CPU time
+    grew by a fifth."""
     if points < 1 or cores < 1:
         raise ValueError(f"{points} points on {cores} cores")
-    return max(1, min(MAX_DECKS, cores // 2, points))
+    return max(1, min(MAX_DECKS, cores // 4, points))
 
 
 def main():

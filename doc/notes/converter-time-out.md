@@ -12,7 +12,7 @@ The converter's decks (benches `converter` and `converter_trimmed`) run at relto
 
 An earlier try with xtrtol=7 and reltol 1e-3 (`converter-run-time.md`) had moved a code at ff_hot. That try let the truncation tolerance grow seven times as well, while these decks keep trtol=1.
 
-The sweep runs in decks side by side, one for every two cores found and at most four, and the model's block runs go beside them. Each deck starts from reset.
+The sweep runs in decks side by side, one for every four cores found and at most four, and the model's block runs go beside them. Each deck starts from reset. With one deck for every two cores, the first CI run held about 20 runs on the 8 cores while the three converter benches ran, and took 140 CPU minutes, with each converter bench's CPU time a fifth above that of the same bench alone.
 
 The decision deck had no maximum step, so ngspice took its 20 ps print step as one. With 250 ps it measured 2.109 ns against 2.123 ns at ss_cold in 10 s of analysis against 78 s. The deck runs in the `decision` bench and in the model's block runs of the `converter`, `sndr` and `error_budget` benches. The noise deck's transient, which finds the latch's integration window, had the same default. With 250 ps a trim sample's noise run at ss_cold gave a window of 0.4412 ns against 0.4416 ns and the same input-referred noise (0.2031 mV) in 22 s against 38 s; every trim sample, the `noise` bench and the model's block runs take it.
 
