@@ -198,12 +198,20 @@ class Bench:
         return self.tail_start[self.temperature]
 
     def pipe(self):
-        """The ngspice process in pipe mode at the bench's temperature, started on first use."""
+        """The ngspice process in pipe mode at the bench's temperature, started on first use.
+
+        Each run's operating point starts from the node voltages of one
+        operating point at code 0 and no input, held as nodesets, except on
+        the trim pins and the trim DAC, which follow the code. From nothing,
+        every run's operating point took about 600 Newton iterations of gmin
+        stepping, as long as its transient; from there it takes under a
+        hundred. The latch's tail keeps its initial condition."""
         if self.temperature not in self.pipes:
             self.idle_tail()
             stem = "core_pipe" if self.temperature is None else f"core_pipe_{self.temperature:g}C"
-            self.pipes[self.temperature] = ngspice.Pipe(self.deck(self.sources(0, False, 0.0), analysis=False),
-                                                        self.folder, stem)
+            deck = seeded(self.deck(self.sources(0, False, 0.0), analysis=False), self.folder, f"{stem}_op",
+                          keep=(f"xcomp.{self.tail}",))
+            self.pipes[self.temperature] = ngspice.Pipe(deck, self.folder, stem)
         return self.pipes[self.temperature]
 
     def close(self):
@@ -266,6 +274,14 @@ class Bench:
     def noise_mv(self):
         """Input-referred comparator noise from the noise testbench's .noise estimate."""
         deck = (ROOT / "benches" / "noise.sp").read_text().split("\n", 1)[1]
+
+        # Leave out the rppd thermal noise check
+        # It is the noise bench's, and its two noise analyses each solved the
+        # operating point again.
+        check, window = "* rppd noise over 1 to 2 MHz", "* integration window"
+        if deck.count(check) != 1 or deck.count(window) != 1 or deck.index(check) > deck.index(window):
+            raise ngspice.SimulationError("benches/noise.sp holds no rppd check ahead of its integration window")
+        deck = deck[:deck.index(check)] + deck[deck.index(window):]
         deck = deck.replace(".include ../spice/comparator.spice", "")
         deck = deck.replace(".include ../spice/latch.spice", f'.include "{ROOT / "spice" / "latch.spice"}"')
         deck = deck.replace("xcomp.xlatch.", f"xcomp.{latch_prefix(Path(os.environ['SIGNOFF_NETLIST']).read_text())}")
@@ -273,6 +289,40 @@ class Bench:
         if "input_noise_mv" not in found:
             raise ngspice.SimulationError("the noise run printed no input_noise_mv")
         return found["input_noise_mv"]
+
+
+NODE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({ngspice.NUMBER})\s*$")
+
+
+def seeded(deck, folder, stem, keep=()):
+    """The deck with its own operating point as nodesets, but on trim nodes and the nets in keep.
+
+    The operating point comes from one batch run of the deck as it stands.
+    The trim pins and the trim DAC follow the code, so they are left free,
+    as are nets that hold an initial condition."""
+    lines = [line for line in deck.rstrip().splitlines() if not line.lower().startswith(".save")]
+    if not lines or lines[-1].strip().lower() != ".end":
+        raise ngspice.SimulationError(f"the deck for {stem} does not end on .end")
+    ngspice.run("\n".join(lines[:-1] + [".control", "op", "print all", ".endc", ".end"]) + "\n", folder, stem)
+    voltages = node_voltages((Path(folder) / f"{stem}.log").read_text())
+    if "vbn" not in voltages:
+        raise ngspice.SimulationError(f"the operating point run printed no vbn; see {stem}.log")
+    nodesets = [f".nodeset v({name})={value:.9g}" for name, value in voltages.items()
+                if "trim" not in name and name not in keep]
+    body = deck.rstrip().splitlines()
+    return "\n".join(body[:-1] + ["* the deck's own operating point as the starting guess", *nodesets, ".end"]) + "\n"
+
+
+def node_voltages(log):
+    """Node voltages that 'print all' wrote after an operating point, without the devices' internal nodes."""
+    voltages = {}
+    for line in log.splitlines():
+        match = NODE.match(line)
+        if match:
+            voltages[match[1].lower()] = float(match[2])
+    if not voltages:
+        raise ngspice.SimulationError("the log holds no node voltages")
+    return voltages
 
 
 # A deck's own first decision
@@ -303,7 +353,7 @@ def own_threshold(bench, title, body, stem, centre_mv=0.0, bracket_mv=OWN_BRACKE
     if not first or not tran:
         raise ngspice.SimulationError(f"the deck {title!r} has no .tran or no measure 'first_decision_v find v(outp) at=...'")
     circuit = "\n".join(line for line in body.splitlines() if not re.match(r"\s*\.(tran|meas)", line, re.I))
-    deck = "\n".join([title, bench.includes, circuit])
+    deck = seeded("\n".join([title, bench.includes, circuit]), bench.folder, f"{stem}_op")
     pipes = [ngspice.Pipe(deck, bench.folder, stem)]
     probes = []
 

@@ -20,15 +20,15 @@ MAX_DECKS = 4
 
 
 def deck_count(points, cores):
-    """Sweep decks side by side: one for every four cores found, at most MAX_DECKS and one a point.
+    """Sweep decks side by side: three for every eight cores found, at most MAX_DECKS and one a point.
 
     signoff runs a bench a core, and the three corners' converter benches
-    run at once, so each takes a quarter of the cores. With one deck for two
-    cores the CI run held about 20 runs on 8 cores, and each run's CPU time
-    grew by a fifth."""
+    run at once. With one deck for two cores the CI run held about 20 runs
+    on 8 cores, and each run's CPU time grew by a fifth; with one for four,
+    a converter bench took 15 minutes when the machine ran slow."""
     if points < 1 or cores < 1:
         raise ValueError(f"{points} points on {cores} cores")
-    return max(1, min(MAX_DECKS, cores // 4, points))
+    return max(1, min(MAX_DECKS, 3 * cores // 8, points))
 
 
 def main():

@@ -3,6 +3,7 @@
 import pytest
 
 from altasar import ngspice
+from altasar import comparator_bench
 from altasar.comparator_bench import latch_prefix
 
 SCHEMATIC = """.subckt comparator vdd vss inp inn clk outp outn
@@ -245,3 +246,41 @@ def test_own_threshold_refuses_a_deck_without_its_measure(tmp_path):
     from altasar.comparator_bench import own_threshold
     with pytest.raises(ngspice.SimulationError):
         own_threshold(toy_bench(tmp_path), "toy comparator", TOY.replace("first_decision_v", "decision"), "toy")
+
+
+# Operating point as nodesets
+
+PRINTED = """Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
+clk = 6.0246590152e-09
+vbn = 3.4588907130e-01
+xcomp.xlatch_on = 1.0799999968e+00
+n.xcomp.x16.nsg13_lv_pmos#gp = 6.4576126050e-01
+vdd#branch = -1.2e-05
+"""
+
+
+def test_node_voltages_known_and_internal_nodes_left_out():
+    found = comparator_bench.node_voltages(PRINTED)
+    assert found == {"clk": pytest.approx(6.0246590152e-09), "vbn": pytest.approx(0.3458890713),
+                     "xcomp.xlatch_on": pytest.approx(1.0799999968)}
+
+
+def test_node_voltages_refuse_an_empty_log():
+    with pytest.raises(ngspice.SimulationError):
+        comparator_bench.node_voltages("Doing analysis at TEMP = 27\nno figures here\n")
+
+
+def test_seeded_deck_holds_its_operating_point(tmp_path):
+    print("toy deck seeded with its own operating point")
+    deck = "toy\n" + TOY.replace(".tran 1n 10n\n", "").replace(".meas tran first_decision_v find v(outp) at=5n\n", "")
+    deck = deck.replace("rout outp 0 1k", "rout outp 0 1k\nvtrim_lo trim_lo 0 1.2\nrtrim trim_lo 0 1k\nrkept kept 0 1k")
+    seeded = comparator_bench.seeded(deck, tmp_path, "toy_op", keep=("kept",))
+    lines = seeded.splitlines()
+    assert ".nodeset v(vbn)=0.35" in lines
+    assert any(line.startswith(".nodeset v(outp)=") for line in lines)
+    assert not any("trim" in line or "kept" in line for line in lines if line.startswith(".nodeset"))
+    assert lines[-1] == ".end" and lines[:len(deck.splitlines()) - 1] == deck.splitlines()[:-1]
+    with pytest.raises(ngspice.SimulationError):
+        comparator_bench.seeded(deck.replace("vbn vbn 0 0.35", "vbias vbias 0 0.35"), tmp_path, "toy_no_vbn")
+    with pytest.raises(ngspice.SimulationError):
+        comparator_bench.seeded(deck.replace(".end", ""), tmp_path, "toy_no_end")
