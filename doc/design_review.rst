@@ -238,7 +238,10 @@ the covering run belongs to later work, the row says so.
      - ``make converter-tolerance``: the same codes and trim decisions,
        and at most 0.0104 LSB between the comparator inputs at any
        decision, every corner and two mismatch samples; run times of the
-       CI run in ``README.md``
+       CI runs in ``README.md``. The CI run of commit 5d85054 took 140
+       CPU minutes with every bench within half its time-out, and that of
+       commit 39e4a37, on a slower day, 171.5 CPU minutes, which stays
+       open in ``signoff/pending``.
    * - D3
      - ``dc_sweep_typical`` (1 LSB) and ``dc_sweep`` (1.5 LSB) read the
        same integer code error, which at a code centre stands for any

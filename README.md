@@ -4,17 +4,19 @@ alta-sar is a 10-bit, 500 kS/s differential SAR ADC with comparator offset trim,
 
 ## Results
 
-The figures below come from the CI run of commit 8fbd724 (`.ci/run` on a clean clone, 8 cores), whose `signoff run signoff/sar_adc.toml` judged every row; the CI run of commit b44a21a, whose code is the same, gave the same figures. The comparator core (preamp, trim DAC and latch) is drawn, with the balanced latch wiring of commit bdb5963, and every row that simulates it uses its extracted netlist (capacitance only); the other analog blocks are schematics with estimated wire loads. Model rows come from the real-number model with its parameters from block runs at the same corner.
+The figures below come from the CI run of commit 39e4a37 (`.ci/run` on a clean clone, 8 cores), whose `signoff run signoff/sar_adc.toml` judged every row and ended SIGNOFF PASS. The comparator core (preamp, trim DAC and latch) is drawn, with the balanced latch wiring of commit bdb5963, and every row that simulates it uses its extracted netlist (capacitance only); the other analog blocks are schematics with estimated wire loads. Model rows come from the real-number model with its parameters from block runs at the same corner. The whole-converter decks run at reltol 1e-3, which `make converter-tolerance` shows against the configuration's 1e-4 (below).
 
 | Row | Limit | Worst figure | Where | Netlist or model |
 |---|---|---|---|---|
 | offset_trimmed | at most 1 mV | 0.420 mV | tt and ss_cold, 10 mismatch samples a corner (ff_hot 0.225) | extracted core |
 | offset_trimmed_stretch | at most 0.5 mV | 0.420 mV, met | tt and ss_cold | extracted core |
-| decision_time | at most 15 ns | 2.12 ns | ss_cold | extracted core |
+| decision_time | at most 15 ns | 2.11 ns | ss_cold | extracted core |
 | comparator_noise | at most 0.4 mV rms | 0.265 mV rms | ff_hot (tt 0.224, ss_cold 0.202) | extracted core, `.noise` estimate |
 | sample_settling | at most 0.5 LSB | 3.0e-7 LSB | ss_cold | schematic |
 | dc_sweep_typical | at most 1 LSB | 0 LSB | tt | schematic blocks, extracted core |
 | dc_sweep | at most 1.5 LSB | 1 LSB | ff_hot (tt and ss_cold 0) | schematic blocks, extracted core |
+| dc_sweep_analog_typical (own row) | at most 1 LSB | 0.297 LSB | tt | schematic blocks, extracted core |
+| dc_sweep_analog (own row) | at most 1.5 LSB | 0.520 LSB | ff_hot (ss_cold 0.42) | schematic blocks, extracted core |
 | power | at most 200 uW | 51.2 uW | tt | schematic blocks, extracted core, gate-level logic |
 | model_agreement | at most 1 LSB | 1 LSB | every corner | model against the transistors |
 | bias_startup | at most 10 us | 2.14 us | ss_cold | schematic bias, extracted core as its load |
@@ -45,13 +47,26 @@ The figures below come from the CI run of commit 8fbd724 (`.ci/run` on a clean c
 
 signoff labels every row 'met on the schematic', because some blocks in each run are schematics; its notes list them (bias, sampler, cdac and the standard cells), and the comparator core in these runs is its extracted netlist. The run also caught all three planted faults of `signoff/sar_adc.toml`: a top switch drawn 0.5 um long in place of 0.13 um fails `top_plate_hold` (0.69 LSB), a negative DAC code one unit low fails the logic bench (530 failures), and a capacitor unit of bit 8 wired to bit 7's plate fails `dnl` (0.91 to 1 LSB, all 64 draws above the limit). `signoff/comparator.toml` passed DRC, LVS and its row, and caught its planted layout fault (a cross-quad unit drawn on the wrong input, five units on one side and three on the other) by LVS.
 
-The power bench measured 44.4 uW from vdd and 6.76 uW from vref at tt; the vcm source exchanged 0.06 uW more, which the row does not count.
+The power bench measured 44.4 uW from vdd and 6.75 uW from vref at tt; the vcm source exchanged 0.06 uW more, which the row does not count. The two rows on the transition error place what the integer code error cannot: each point's largest distance from the ideal of a transition that its decisions tested within 2 LSB of their trials, from the top plates' residue before each decision, over every comparator threshold that all the sweep's decisions allow (the threshold lay from -0.19 to -0.05 LSB at ff_hot).
 
-Rows that are not met, and every part that is not built, stand in `signoff/pending`, which CI prints. It is empty: every row of the specification is built and met, on the runs in CI and on the recorded runs below. The comparator's own configuration, `signoff/comparator.toml`, checks the drawn core's DRC in the PDK's deck, its LVS and one row on the core alone.
+Rows that are not met, and every part that is not built, stand in `signoff/pending`, which CI prints. Every row of the specification is built and met, on the runs in CI and on the recorded runs below. The list holds the findings of the design review of the drawn core that are still open: the self-trim mode and its logic, the re-trim rule for the trim's temperature drift, the differential top-plate droop, the preamp's kick above the supply, and smaller points of the datasheet, the plots and the crossings. The comparator's own configuration, `signoff/comparator.toml`, checks the drawn core's DRC in the PDK's deck, its LVS and one row on the core alone.
 
 ## Recorded runs outside CI
 
 Longer runs are make targets. Each one below names its own run and commit.
+
+### make converter-tolerance
+
+Every deck of the converter benches ran at the benches' reltol of 1e-3 and at the configuration's 1e-4 side by side, with the decks of commit 5d85054 (byte for byte those of its CI run, paths aside), at tt, ss_cold and ff_hot on nominal models and on two mismatch samples at ss_cold. Both top plates were read 0.5 ns before each latch clock edge, and the comparator's input (top_n less top_p) compared in LSB of the plates, which the step between a conversion's first two decisions gives (256 LSB; 1.81 to 1.86 mV an LSB here).
+
+| Corner | Codes | Trim decisions | Largest difference of the comparator input, sweep | Same, trim tests |
+|---|---|---|---|---|
+| tt | the same 16 | the same 5, code 1 | 0.0048 LSB | 0.0001 LSB |
+| ss_cold | the same 16 | the same 5, code 1 | 0.0054 LSB | 0.0001 LSB |
+| ff_hot | the same 16 | the same 5, code 1 | 0.0104 LSB | 0.0001 LSB |
+| ss_cold, 2 mismatch samples | the same 2 each | the same 5 each, codes 1 and 18 | 0.0094 LSB | 0.0101 LSB |
+
+The largest difference is a twenty-fourth of the quarter LSB by which the sweep's points near the major carries sit from their transitions. The power deck at 1e-3 measured 51.190 uW against 51.184 uW at 1e-4 (with ngspice's default trtol of 7, as the bench ran before) and the same code. A try of the converter decks at 5e-3 failed: at ff_hot the search's first decision went the other way while the top plates agreed within 1 uV (`doc/notes/converter-time-out.md`), so that run was stopped and the decks stay at 1e-3. On 8 cores the run took 21 to 22 minutes a corner and 52 to 55 CPU minutes a corner, with 24 decks sharing the cores.
 
 ### make mismatch
 
@@ -181,7 +196,8 @@ The preamp is sized by the gm/ID method. `make gmid` sweeps sg13_lv devices in n
 | `trim` | command | comparator core with seeded noise, the host's trim search with votes, residual offset by bisection |
 | `trim_clocking` | command | for `make trim-clocking`: thresholds of first decisions after a whole conversion, against the trim bench's |
 | `trim_curve`, `trim_ends` | command | thresholds beside every carry and at every search step of the trim DAC; levels 0 and ±15 alone at the low supply |
-| `converter` | command | whole converter with the SAR RTL in Icarus through d_cosim: trim search, a 16-point DC sweep, then the model's codes for the same points |
+| `converter` | command | whole converter with the SAR RTL in Icarus through d_cosim at reltol 1e-3: trim search, a 16-point DC sweep in decks side by side with both top plates read before every decision, and the model's codes for the same points from block runs beside the sweep |
+| `converter_tolerance`, `converter_trimmed_tolerance`, `power_tolerance` | command | for `make converter-tolerance`: every deck of the three benches at their own reltol and at the configuration's 1e-4 side by side |
 | `converter_trimmed` | command | whole converter on two mismatch samples at ss_cold: trim search, then a quarter LSB either side of mid-scale |
 | `power` | command | whole converter with the logic as its sg13g2 gate netlist in transistors, one conversion at tt |
 | `dnl` | command | the arrays of one capacitor draw, then every transition of the model by bisection |
@@ -193,33 +209,30 @@ The comparator's command benches keep one ngspice process in pipe mode a tempera
 
 ## Run times
 
-The CI run of commit b44a21a (`.ci/run` on a clean clone, with `signoff run -j 8` on 8 cores) passed in 35.9 min wall and 175.6 CPU minutes (10434.6 s user and 100.1 s system, from `/usr/bin/time` around `.ci/run`). That is above the 150 CPU minutes that a machine with 2 cores can finish inside CI's 120 minutes, and above the 30 minutes wall, and it is written down here as a miss of this run. The CI run of commit 8fbd724, whose code is the same, passed with the same figures in 35.1 min wall and 172.9 CPU minutes (10278.0 s user, 96.9 s system), also above both; its whole-converter decks took 1437, 1501 and 1512 s of analysis a corner, 25.8 to 27.5 min wall, and the trim curve's CI part 10.9 CPU minutes.
+The CI run of commit 39e4a37 (`.ci/run` on a clean clone with an empty HOME, `signoff run -j 8` on 8 cores) passed in 28.3 min wall and 171.5 CPU minutes (10164.5 s user and 124.1 s system, from `/usr/bin/time` around `.ci/run`). That is above the 150 CPU minutes that a machine with 2 cores can finish inside CI's 120 minutes, and it is written down here and in `signoff/pending` as a miss of this run. Its converter benches took 15.1 to 15.3 min, just above half their 30-minute time-out, and its power bench 20.8 min, just above half of its 40.
 
-The machine ran slower in these runs than in the earlier ones: decks whose code did not change took far longer than in the CI run of commit 4b5a35e, which had passed in 28.2 min wall and 139.4 CPU minutes (8285.7 s user, 79.4 s system). The whole-converter decks took 41 to 45 % more analysis time (1504, 1593 and 1488 s a corner against 1070, 1096 and 1025 s), the gate-level power deck 43 % more (728 s against 510 s), the sampler deck 29 to 70 % more, the flow 14 % more and the logic bench 67 % more. What this stop added to CI costs about 2 CPU minutes at the earlier speed: the start-up deck with the slow ramp, two runs of about 25 to 35 s (`signoff sim` alone), and one idle run a temperature in each comparator bench, which put four trim samples at tt 2 % above the old bench's, run side by side (`doc/notes/trim-bench-first-decision.md`). Earlier CI runs of this code line took 122.3 to 139.4 CPU minutes and 24.7 to 28.2 min wall (commits 58a6147, 064946c, fcd4acf and 4b5a35e), and the stop before this one landed with CI passing in 26.2 min. Each bench runs one ngspice process at a time, and signoff runs one bench a core, so no more ngspice runs than cores are ever active.
+The machine ran far slower in that run than earlier the same day. A trim deck of the converter at reltol 1e-3, run alone, took 28 CPU seconds just after it against 19 to 21 s before the first run below, and the trim curve, whose code did not change between them, took 841 CPU seconds in the run of commit 716f229 against 524 in that of 5d85054 below. The CI run of commit 5d85054, the first with the converter at reltol 1e-3, passed in 22.5 min wall and 140.4 CPU minutes (8328.6 s user, 96.4 s system), with every bench within half its time-out (converter 10.1 to 10.5 min). The run of commit 716f229 passed in 26.1 min and 169.5 CPU minutes. A run of commit 83e99dc shared the machine with other runs and is not counted.
 
-The table gives each bench's CPU time in the run of b44a21a, and in brackets in the run of 4b5a35e: for the benches that run decks in batch, ngspice's analysis time summed from its own report of each deck, which leaves out the reading of each deck; for the comparator benches, which keep one ngspice process in pipe mode a temperature, and the model benches, the CPU seconds that the bench itself prints (its own and its simulators', reading included).
+Before this work, the CI run of commit b44a21a had passed in 35.9 min wall and 175.6 CPU minutes, and a clean-clone run of the same code had failed on the converter bench's time-out (`doc/notes/converter-time-out.md`). Between these runs the converter's decks went to reltol 1e-3, its sweep to decks side by side (one for two cores in 5d85054, one for four in 716f229, three for eight cores in 39e4a37), the model's block runs beside the sweep, the decision and noise decks to a 250 ps maximum step, the power deck to reltol 1e-3, and the comparator benches' pipes to starting from their own operating point (39e4a37), which halved the trim curve's CPU time and cut a trim sample's by a third on the same machine.
+
+The table gives each bench's CPU time in the run of 39e4a37, and in brackets in the run of 5d85054: the CPU minutes or seconds that each command bench prints (its own and its simulators'), and for deck benches the wall time of the run folder.
 
 | Bench | Corner | Runs | CPU | Wall for one run |
 |---|---|---|---|---|
-| converter (trim search, sweep and the model's block runs) | tt, ss_cold, ff_hot | 1 each | 1504, 1593, 1488 s of deck analysis (1070, 1096, 1025 s) | 26.5, 28.7, 26.7 min |
-| converter_trimmed | ss_cold | 2 samples | 698 s of deck analysis (423 s) | 6.1, 5.9 min |
-| power | tt | 1 | 728 s of deck analysis (510 s) | |
-| trim | tt, ss_cold, ff_hot | 10 samples each | 391, 640, 383 s (338, 465, 304 s) | 39, 64, 38 s |
-| trim_curve | tt, ss_cold, ff_hot | 1 each | 174, 249, 190 s (124, 240, 120 s) | 174, 250, 193 s |
-| trim_ends | ff_hot at 1.08 V | 1 | 40 s (30 s) | |
-| recovery | ss_cold, ff_hot | 1 each | 82, 38 s of analysis in the final deck (64, 23 s) | |
-| decision | ss_cold | 1 | 50 s of analysis in the final deck (39 s) | |
-| sampler | ss_cold, ff_hot | 1 each | 21, 22 s (16, 13 s) | |
-| sndr | tt, ss_cold, ff_hot | 1 each | 173, 234, 183 s (130, 159, 134 s) | |
-| dnl | tt | 64 samples | 326 s in all (268 s) | |
-| logic | | 1 | 10 s (6 s) | |
-| flow | | 1 | 120 s (105 s) | 100 s |
-| startup_ramp | ss_cold, ff_hot | 1 each | not summed; 23 and 36 s wall for `signoff sim` alone at ss_cold and tt | |
-| preamp, noise, startup, top_hold | every corner | 1 each | under 1 s each | |
+| converter (trim search, sweep and the model's block runs) | tt, ss_cold, ff_hot | 1 each | 23.7, 25.1, 23.9 min (17.6, 19.1, 17.7 min) | 15.1, 15.3, 15.2 min (10.1 to 10.5 min) |
+| converter_trimmed | ss_cold | 2 samples | 5.6, 6.1 min (3.7, 3.9 min) | 8.4, 8.0 min (5.7, 4.3 min) |
+| power | tt | 1 | 14.9 min (9.7 min) | 20.8 min |
+| trim | tt, ss_cold, ff_hot | 10 samples each | 362, 513, 312 s (490, 656, 404 s) | at most 44, 74, 36 s |
+| trim_curve | tt, ss_cold, ff_hot | 1 each | 209, 220, 202 s (159, 228, 138 s) | 278, 293, 204 s |
+| trim_ends | ff_hot at 1.08 V | 1 | 54 s (36 s) | |
+| sndr | tt, ss_cold, ff_hot | 1 each | 185, 208, 195 s (146, 187, 152 s) | 426, 482, 454 s |
+| dnl | tt | 64 samples | 406 s in all (about 300 s) | |
+| recovery | ss_cold, ff_hot | 1 each | | 142, 81 s |
+| decision | ss_cold | 1 | | 87 s |
+| flow | | 1 | | 278 s |
+| faults | | 3 | | 215 s in all |
 
-The trim curve's CI part took 10.9 CPU minutes with trim_ends in the run of b44a21a, above the 10 minutes aimed at for it (`doc/notes/trim-curve-run-time.md`), against 9.5 in the run of 4b5a35e and 8.6 in that of fcd4acf. The faults took 192 s in all (161 s).
-
-The plan's CPU-time targets are missed for the whole converter (10 min on one core a corner; 25 to 27 min of deck analysis in the run of b44a21a, 17 to 18 min in that of 4b5a35e) and for the gate-level power deck (5 min; 12 min of deck analysis here, 8.5 min before), and met for the trim bench (1 min a sample, 38 to 64 s here).
+The plan's CPU-time targets are missed for the whole converter (10 min on one core a corner; 24 to 25 CPU minutes here, 18 to 19 in the run of 5d85054) and for the gate-level power deck (5 min; 15 here, 10 before), and met for the trim bench (1 min a sample, at most 74 s here).
 
 ## Documents
 

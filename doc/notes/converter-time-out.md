@@ -12,6 +12,8 @@ The converter's decks (benches `converter` and `converter_trimmed`) run at relto
 
 An earlier try with xtrtol=7 and reltol 1e-3 (`converter-run-time.md`) had moved a code at ff_hot. That try let the truncation tolerance grow seven times as well, while these decks keep trtol=1.
 
+A try at reltol 5e-3, which cut a conversion's Newton iterations by another 28 %, failed: at ff_hot the first trim test decided high where 1e-4 decided low, while the top plates agreed within 1 uV, so the comparator's own decision had moved and the search ended on level +1 in place of -1. The residues alone therefore do not show a tolerance to be safe, and the decks stay at 1e-3, where every decision of the trim searches and the sweeps came out the same as at 1e-4.
+
 The sweep runs in decks side by side, three for every eight cores found and at most four, and the model's block runs go beside them. Each deck starts from reset. With one deck for every two cores, the first CI run held about 20 runs on the 8 cores while the three converter benches ran, and took 140 CPU minutes, with each converter bench's CPU time a fifth above that of the same bench alone. With one for every four cores, a later CI run on a slower day took 170 CPU minutes, and its converter benches took 15 minutes each, half their time-out.
 
 The decision deck had no maximum step, so ngspice took its 20 ps print step as one. With 250 ps it measured 2.109 ns against 2.123 ns at ss_cold in 10 s of analysis against 78 s. The deck runs in the `decision` bench and in the model's block runs of the `converter`, `sndr` and `error_budget` benches. The noise deck's transient, which finds the latch's integration window, had the same default. With 250 ps a trim sample's noise run at ss_cold gave a window of 0.4412 ns against 0.4416 ns and the same input-referred noise (0.2031 mV) in 22 s against 38 s; every trim sample, the `noise` bench and the model's block runs take it.
