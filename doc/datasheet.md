@@ -65,18 +65,19 @@ Take each decision as the majority of 9 conversions, so that comparator noise do
 
 ## Results
 
-Every figure below comes from the CI run of commit 8fbd724, which ran `signoff run signoff/sar_adc.toml` at tt, ss_cold and ff_hot, unless a row names another run. "Extracted" means that the comparator core is its extracted layout (capacitance only) while the other analog blocks are schematics with estimated wire loads. "Model" means the real-number model with its parameters from block runs at the same corner.
+Every figure below comes from the CI run of commit 39e4a37, which ran `signoff run signoff/sar_adc.toml` at tt, ss_cold and ff_hot, unless a row names another run. "Extracted" means that the comparator core is its extracted layout (capacitance only) while the other analog blocks are schematics with estimated wire loads. "Model" means the real-number model with its parameters from block runs at the same corner.
 
 | Quantity | Limit | Worst | Corner | Source | Run |
 |---|---|---|---|---|---|
 | Residual comparator offset after trim | at most 1 mV | 0.42 mV | tt and ss_cold (10 samples a corner) | extracted | CI |
 | Residual offset after trim, 50 samples a corner | at most 1 mV | 0.48 mV | tt | extracted | `make mismatch`, 40c0f56 |
 | Residual offset of a trim made at 27 C, at -40 and 125 C | 1 mV in the plan | 0.81 mV | -40 C, tt devices, 10 samples | extracted | `make trim-drift`, 40c0f56 |
-| Decision time at 1 mV overdrive | at most 15 ns | 2.12 ns | ss_cold | extracted | CI |
+| Decision time at 1 mV overdrive | at most 15 ns | 2.11 ns | ss_cold | extracted | CI |
 | Input-referred comparator noise | at most 0.4 mV rms | 0.27 mV rms | ff_hot | extracted, `.noise` estimate | CI |
 | Sampling error at mid-scale | at most 0.5 LSB | 3e-7 LSB | ss_cold | schematic | CI |
 | DC code error after trim, typical | at most 1 LSB | 0 LSB | tt | extracted | CI |
 | DC code error after trim, every corner | at most 1.5 LSB | 1 LSB | ff_hot | extracted | CI |
+| Transition error over the DC sweep, from the top plates' residues | at most 1 LSB (typical), 1.5 LSB | 0.30 LSB (tt), 0.52 LSB (ff_hot) | tt, every corner | extracted | CI |
 | DC code error after trim, mismatch samples | at most 1.5 LSB | 0 LSB | ss_cold (2 samples; 4 more in `make mismatch`) | extracted | CI |
 | Power at 500 kS/s, supply and reference | at most 200 uW | 51.2 uW | tt | extracted, gate-level logic | CI |
 | Model against transistor codes | at most 1 LSB | 1 LSB | every corner | model and extracted | CI |
