@@ -24,6 +24,6 @@ Saving only the measured nodes in a trim deck changed nothing: two runs each, wi
 
 Every decision run of the comparator benches solved its operating point from nothing, by about 600 Newton iterations of gmin stepping, as many as its transient took. Each pipe now starts from one batch run's operating point at code 0 and no input, given as nodesets on every net but the trim pins, the trim DAC (which follow the code) and the latch tail (which holds its initial condition), and the decision deck's own bisection does the same. The operating point then takes under a hundred iterations and no gmin stepping. Two trim samples at ss_cold gave the same codes and residuals in 43 and 46 CPU seconds against 68 and 63, and the trim curve at ss_cold gave every figure the same in 179 CPU seconds against 358. The trim bench's noise run leaves out the rppd thermal noise check, which is the noise bench's and cost two more operating points.
 
-The gate-level power deck runs at reltol 1e-3 with the configuration's trtol=1. It measured 51.190 uW against 51.184 uW at 1e-4 with trtol=7, as the bench ran before, in 584 s of analysis against 722 s. At reltol 1e-3 with trtol=7 it stopped on the time step at vref.
+The gate-level power deck runs at reltol 1e-3 with the configuration's trtol=1 (at 5e-3 it stopped on the time step at vcm 0.83 us into the deck). It measured 51.190 uW against 51.184 uW at 1e-4 with trtol=7, as the bench ran before, in 584 s of analysis against 722 s. At reltol 1e-3 with trtol=7 it stopped on the time step at vref.
 
 With these changes the converter bench took 4.5 minutes and 14.9 CPU minutes at ff_hot alone on the machine (`signoff sim`), against 27.8 minutes and 27.9 CPU minutes at tt before.
