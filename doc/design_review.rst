@@ -8,7 +8,7 @@ F5 and H1 come from the review of the first cut, which read its
 circuits, benches, measurement code and notes. Findings D1 to D6 come
 from the review of the drawn core, which also ran CI on a clean clone
 and trim runs on seeds and corners that CI does not use, and D7 to D11
-from the review of the plan's self-trim mode. Cases X1 and X2 came
+from the review of the plan's self-trim mode. Cases X1 to X3 came
 from later runs of the design. Each row gives the
 failing case, its severity, the fix and the run that covers it. Where
 the covering run belongs to later work, the row says so.
@@ -216,6 +216,13 @@ the covering run belongs to later work, the row says so.
        the bottom switches track and the top switch is open.
      - Row ``dc_sweep_trimmed`` (two conversions in one deck on each
        sample); the SAR logic testbench checks the reset state
+   * - X3
+     - The datasheet promised a trim held over temperature; the sampling
+       row omitted the top switch's charge injection, the stress row
+       xpass_up and xpass_dn.
+     - low
+     - Sentence and row names say what the runs measure.
+     - Documents only; D1 open
    * - D1
      - Trimmed at ss, 1.08 V and -40 C, one sample of six read 1.44 mV at
        125 C with the same code; the trim step rises 9 % from -40 to

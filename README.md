@@ -12,7 +12,7 @@ The figures below come from the CI run of commit 39e4a37 (`.ci/run` on a clean c
 | offset_trimmed_stretch | at most 0.5 mV | 0.420 mV, met | tt and ss_cold | extracted core |
 | decision_time | at most 15 ns | 2.11 ns | ss_cold | extracted core |
 | comparator_noise | at most 0.4 mV rms | 0.265 mV rms | ff_hot (tt 0.224, ss_cold 0.202) | extracted core, `.noise` estimate |
-| sample_settling | at most 0.5 LSB | 3.0e-7 LSB | ss_cold | schematic |
+| Settling error at the sampling instant, mid-scale (sample_settling) | at most 0.5 LSB | 3.0e-7 LSB | ss_cold | schematic |
 | dc_sweep_typical | at most 1 LSB | 0 LSB | tt | schematic blocks, extracted core |
 | dc_sweep | at most 1.5 LSB | 1 LSB | ff_hot (tt and ss_cold 0) | schematic blocks, extracted core |
 | dc_sweep_analog_typical (own row) | at most 1 LSB | 0.297 LSB | tt | schematic blocks, extracted core |
@@ -32,7 +32,7 @@ The figures below come from the CI run of commit 39e4a37 (`.ci/run` on a clean c
 | flow_slack_fast | at least 0 ns | 0.125 ns (hold) | fast corner, 5 % derate | routed SAR logic |
 | dc_sweep_trimmed (own row) | at most 1.5 LSB | 0 LSB | ss_cold, 2 mismatch samples | schematic blocks, extracted core |
 | top_plate_hold (own row) | at most 0.25 LSB | 0.121 LSB | ff_hot at 1.08 and 1.32 V | schematic |
-| top_switch_stress (own row) | at most 1.45 V | 1.41 V | ff_hot | schematic |
+| Largest device voltage on the boosted node and the top-switch gate (top_switch_stress, own row) | at most 1.45 V | 1.41 V | ff_hot | schematic |
 | preamp_gain (own row) | 3.5 to 4.5 | 3.93 to 4.10 | every corner | extracted core |
 | preamp_bandwidth (own row) | at least 20 MHz | 21.2 MHz | ss_cold | extracted core |
 | preamp_headroom (own row) | at least 0.1 V | 0.108 V | ff_hot | extracted core |
@@ -109,10 +109,10 @@ Each block's shortest bench ran at five crossings of the ranges on the extracted
 |---|---|---|---|
 | decision_time | at most 15 ns | 2.13 ns | ss_cold_bcs |
 | comparator_noise | at most 0.4 mV rms | 0.276 mV rms | fs_hot |
-| sample_settling | at most 0.5 LSB | 4.3e-7 LSB | ss_cold_bcs |
+| Settling error at the sampling instant, mid-scale (sample_settling) | at most 0.5 LSB | 4.3e-7 LSB | ss_cold_bcs |
 | bias_startup | at most 10 us | 1.98 us | ss_cold_bcs |
 | top_plate_hold | at most 0.25 LSB | 0.121 LSB | ff_hot_low |
-| top_switch_stress | at most 1.45 V | 1.41 V | ff_hot_wcs |
+| Largest device voltage on the boosted node and the top-switch gate (top_switch_stress) | at most 1.45 V | 1.41 V | ff_hot_wcs |
 | preamp_gain | 3.5 to 4.5 | 3.70 to 4.17 | |
 | preamp_bandwidth | at least 20 MHz | 21.3 MHz | ff_hot_wcs |
 | preamp_headroom | at least 0.1 V | 0.112 V | ff_hot_low |
