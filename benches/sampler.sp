@@ -80,9 +80,10 @@ xdn vdd 0 vref topn bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnd
 .meas tran tau_spread_ns param='tau_max_ns-tau_min_ns'
 
 * stress on the top switch's bootstrap
-* The pairs checked join boost_top or the switch gate to boost_bot,
-* pass_g, vdd, vcm, gate_mid and topp, and vdd to gate_mid. The pairs of
-* xpass_up and xpass_dn, which drive pass_g, are not checked.
+* Pairs checked: boost_top to gate, boost_bot, pass_g and vdd; gate (the
+* switch gate) to boost_bot, pass_g, vdd, vcm, gate_mid and topp; vdd to
+* gate_mid. No other pair is checked, among them those of xpass_up and
+* xpass_dn, which drive pass_g, and xbot_cm's vcm to boost_bot.
 * gate_peak_v is also the NMOS gate-to-bulk voltage.
 .meas tran stress_cap max par('abs(v(xsp.boost_top)-v(xsp.boost_bot))')
 .meas tran stress_chg_gs max par('abs(v(xsp.gate)-v(xsp.boost_top))')

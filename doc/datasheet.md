@@ -1,6 +1,6 @@
 # alta-sar datasheet
 
-alta-sar is a 10-bit, 500 kS/s differential successive-approximation ADC in IHP SG13G2, built with sg13_lv MOS devices, cap_cmim capacitors and rppd resistors. It is the housekeeping channel of a power-management chip and converts rail, current-sense and die-temperature voltages. The comparator has a 5-bit offset trim, which the host sets at power-up. A trim made at the operating point leaves a residual offset of at most 1 mV from -40 to 125 C and from 1.08 to 1.32 V. A code kept while the die moves across the temperature range can leave more (1.44 mV at 125 C on one of six samples trimmed at ss, 1.08 V and -40 C), so trim again after a large temperature move.
+alta-sar is a 10-bit, 500 kS/s differential successive-approximation ADC in IHP SG13G2, built with sg13_lv MOS devices, cap_cmim capacitors and rppd resistors. It is the housekeeping channel of a power-management chip and converts rail, current-sense and die-temperature voltages. The comparator has a 5-bit offset trim, which the host sets at power-up. A trim made at the operating point leaves a residual offset of at most 1 mV from -40 to 125 C and from 1.08 to 1.32 V. A code kept while the die moves across the temperature range can leave more (1.44 mV at 125 C on one of six samples trimmed at ss, 1.08 V and -40 C, extracted core, in the drift runs of the design review of the drawn core), so trim again after a large temperature move.
 
 The input is sampled on the bottom plates of two binary-weighted arrays of 1024 unit capacitors (1.5 x 1.5 um, about 3.6 fF each). A preamp with rppd loads and a gain near 4 drives a StrongARM latch. The trim DAC steers its unit currents into taps of the preamp loads, and its step is set by a replica of the input pair driven from a slice of the reference, so the step holds over temperature. Synchronous SAR logic on sg13g2_stdcell runs each conversion in 16 cycles of an 8 MHz clock.
 
@@ -90,7 +90,7 @@ Every figure below comes from the CI run of commit 39e4a37, which ran `signoff r
 | Logic testbench and reset test | 0 failures, at least 200 conversions | 0 failures, 1054 conversions | | RTL and model | CI |
 | Routed SAR logic | no violation, no negative slack | 0 violations, 0.30 ns (slow), 0.13 ns (fast) | 5 % derate | stock OpenROAD flow | CI |
 | Top-plate droop in the first decision | at most 0.25 LSB | 0.12 LSB | ff_hot, 1.08 V | schematic | CI |
-| Largest device voltage on the boosted node and the top-switch gate (the two devices that drive the gate of the charge switch are not measured) | at most 1.45 V | 1.41 V | ff_hot | schematic | CI |
+| Largest device voltage on the boosted node and the top-switch gate (the two devices that drive the gate of the charge switch, xpass_up and xpass_dn in the sampler, are not measured) | at most 1.45 V | 1.41 V | ff_hot | schematic | CI |
 | Preamp gain | 3.5 to 4.5 | 3.93 to 4.10 | every corner | extracted | CI |
 | Preamp bandwidth | at least 20 MHz | 21.2 MHz | ss_cold | extracted | CI |
 | Preamp tail headroom | at least 0.1 V | 0.108 V | ff_hot | extracted | CI |
