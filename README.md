@@ -4,7 +4,7 @@ alta-sar is a 10-bit, 500 kS/s differential SAR ADC with comparator offset trim,
 
 ## Results
 
-The figures below come from the CI run of commit 39e4a37 (`.ci/run` on a clean clone, 8 cores), whose `signoff run signoff/sar_adc.toml` judged every row and ended SIGNOFF PASS. The comparator core (preamp, trim DAC and latch) is drawn, with the balanced latch wiring of commit bdb5963, and every row that simulates it uses its extracted netlist (capacitance only); the other analog blocks are schematics with estimated wire loads. Model rows come from the real-number model with its parameters from block runs at the same corner. The whole-converter decks run at reltol 1e-3, which `make converter-tolerance` shows against the configuration's 1e-4 (below).
+The figures below come from the CI run of commit 39e4a37 (`.ci/run` on a clean clone, 8 cores), whose `signoff run signoff/sar_adc.toml` judged every row and ended SIGNOFF PASS. The CI run of commit 27eb996 (the same circuits, benches and layout; documents and a deck comment changed) gave the same figure on every row and also ended SIGNOFF PASS, with `../shared` beside the clone so that the locked limits were compared. The comparator core (preamp, trim DAC and latch) is drawn, with the balanced latch wiring of commit bdb5963, and every row that simulates it uses its extracted netlist (capacitance only); the other analog blocks are schematics with estimated wire loads. Model rows come from the real-number model with its parameters from block runs at the same corner. The whole-converter decks run at reltol 1e-3, which `make converter-tolerance` shows against the configuration's 1e-4 (below).
 
 | Row | Limit | Worst figure | Where | Netlist or model |
 |---|---|---|---|---|
@@ -209,30 +209,32 @@ The comparator's command benches keep one ngspice process in pipe mode a tempera
 
 ## Run times
 
+The CI run of commit 27eb996 (`.ci/run` on a clean clone with an empty HOME and `../shared` beside it, `signoff run -j 8` on 8 cores) passed in 13.8 min wall and 81.2 CPU minutes (4802.2 s user and 68.2 s system, from `/usr/bin/time` around `.ci/run`). Its slowest runs against their time-outs were the power bench, 10.1 min of 40, and the converter, 7.3 to 7.6 min of 30. The machine ran about twice as fast as in the run of 39e4a37 below, on circuits and benches that did not change between the two (a converter corner took 11.7 to 12.3 CPU minutes against 23.7 to 25.1), so this run does not show that the 150 CPU minutes hold on a slow day; `signoff/pending` keeps that miss.
+
 The CI run of commit 39e4a37 (`.ci/run` on a clean clone with an empty HOME, `signoff run -j 8` on 8 cores) passed in 28.3 min wall and 171.5 CPU minutes (10164.5 s user and 124.1 s system, from `/usr/bin/time` around `.ci/run`). That is above the 150 CPU minutes that a machine with 2 cores can finish inside CI's 120 minutes, and it is written down here and in `signoff/pending` as a miss of this run. Its converter benches took 15.1 to 15.3 min, just above half their 30-minute time-out, and its power bench 20.8 min, just above half of its 40.
 
 The machine ran far slower in that run than earlier the same day. A trim deck of the converter at reltol 1e-3, run alone, took 28 CPU seconds just after it against 19 to 21 s before the first run below, and the trim curve, whose code did not change between them, took 841 CPU seconds in the run of commit 716f229 against 524 in that of 5d85054 below. The CI run of commit 5d85054, the first with the converter at reltol 1e-3, passed in 22.5 min wall and 140.4 CPU minutes (8328.6 s user, 96.4 s system), with every bench within half its time-out (converter 10.1 to 10.5 min). The run of commit 716f229 passed in 26.1 min and 169.5 CPU minutes. A run of commit 83e99dc shared the machine with other runs and is not counted.
 
 Before this work, the CI run of commit b44a21a had passed in 35.9 min wall and 175.6 CPU minutes, and a clean-clone run of the same code had failed on the converter bench's time-out (`doc/notes/converter-time-out.md`). Between these runs the converter's decks went to reltol 1e-3, its sweep to decks side by side (one for two cores in 5d85054, one for four in 716f229, three for eight cores in 39e4a37), the model's block runs beside the sweep, the decision and noise decks to a 250 ps maximum step, the power deck to reltol 1e-3, and the comparator benches' pipes to starting from their own operating point (39e4a37), which halved the trim curve's CPU time and cut a trim sample's by a third on the same machine.
 
-The table gives each bench's CPU time in the run of 39e4a37, and in brackets in the run of 5d85054: the CPU minutes or seconds that each command bench prints (its own and its simulators'), and for deck benches the wall time of the run folder.
+The table gives each bench's CPU time in the run of 27eb996, and in the run of 39e4a37 with that of 5d85054 in brackets: the CPU minutes or seconds that each command bench prints (its own and its simulators'). The wall times of the run of 27eb996 are those of each run folder, from its first file to its last, and agree within a second with the wall time that the converter and sndr benches print.
 
-| Bench | Corner | Runs | CPU | Wall for one run |
-|---|---|---|---|---|
-| converter (trim search, sweep and the model's block runs) | tt, ss_cold, ff_hot | 1 each | 23.7, 25.1, 23.9 min (17.6, 19.1, 17.7 min) | 15.1, 15.3, 15.2 min (10.1 to 10.5 min) |
-| converter_trimmed | ss_cold | 2 samples | 5.6, 6.1 min (3.7, 3.9 min) | 8.4, 8.0 min (5.7, 4.3 min) |
-| power | tt | 1 | 14.9 min (9.7 min) | 20.8 min |
-| trim | tt, ss_cold, ff_hot | 10 samples each | 362, 513, 312 s (490, 656, 404 s) | at most 44, 74, 36 s |
-| trim_curve | tt, ss_cold, ff_hot | 1 each | 209, 220, 202 s (159, 228, 138 s) | 278, 293, 204 s |
-| trim_ends | ff_hot at 1.08 V | 1 | 54 s (36 s) | |
-| sndr | tt, ss_cold, ff_hot | 1 each | 185, 208, 195 s (146, 187, 152 s) | 426, 482, 454 s |
-| dnl | tt | 64 samples | 406 s in all (about 300 s) | |
-| recovery | ss_cold, ff_hot | 1 each | | 142, 81 s |
-| decision | ss_cold | 1 | | 87 s |
-| flow | | 1 | | 278 s |
-| faults | | 3 | | 215 s in all |
+| Bench | Corner | Runs | CPU, 27eb996 | CPU, 39e4a37 (5d85054) | Wall for one run, 27eb996 | Wall for one run, 39e4a37 (5d85054) |
+|---|---|---|---|---|---|---|
+| converter (trim search, sweep and the model's block runs) | tt, ss_cold, ff_hot | 1 each | 11.7, 12.3, 11.8 min | 23.7, 25.1, 23.9 min (17.6, 19.1, 17.7 min) | 7.3, 7.6, 7.4 min | 15.1, 15.3, 15.2 min (10.1 to 10.5 min) |
+| converter_trimmed | ss_cold | 2 samples | 2.6, 2.6 min | 5.6, 6.1 min (3.7, 3.9 min) | 3.7, 3.5 min | 8.4, 8.0 min (5.7, 4.3 min) |
+| power | tt | 1 | 7.2 min | 14.9 min (9.7 min) | 10.1 min | 20.8 min |
+| trim | tt, ss_cold, ff_hot | 10 samples each | 159, 220, 161 s | 362, 513, 312 s (490, 656, 404 s) | at most 17, 33, 18 s | at most 44, 74, 36 s |
+| trim_curve | tt, ss_cold, ff_hot | 1 each | 81, 82, 68 s | 209, 220, 202 s (159, 228, 138 s) | 114, 111, 69 s | 278, 293, 204 s |
+| trim_ends | ff_hot at 1.08 V | 1 | 21 s | 54 s (36 s) | 21 s | |
+| sndr | tt, ss_cold, ff_hot | 1 each | 89, 103, 93 s | 185, 208, 195 s (146, 187, 152 s) | 197, 237, 209 s | 426, 482, 454 s |
+| dnl | tt | 64 samples | 214 s in all | 406 s in all (about 300 s) | at most 8 s | |
+| recovery | ss_cold, ff_hot | 1 each | | | 56, 32 s | 142, 81 s |
+| decision | ss_cold | 1 | | | 35 s | 87 s |
+| flow | | 1 | | | 164 s | 278 s |
+| faults | | 3 | | | 115 s in all | 215 s in all |
 
-The plan's CPU-time targets are missed for the whole converter (10 min on one core a corner; 24 to 25 CPU minutes here, 18 to 19 in the run of 5d85054) and for the gate-level power deck (5 min; 15 here, 10 before), and met for the trim bench (1 min a sample, at most 74 s here).
+The plan's CPU-time targets are missed for the whole converter (10 min on one core a corner; 11.7 to 12.3 CPU minutes in the run of 27eb996, 24 to 25 in that of 39e4a37, 18 to 19 in that of 5d85054) and for the gate-level power deck (5 min; 7.2, 14.9 and 9.7 in the same runs), and met for the trim bench (1 min a sample; at most 33 s in the run of 27eb996 and 74 s of wall in that of 39e4a37).
 
 ## Documents
 
